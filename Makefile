@@ -1,0 +1,59 @@
+PYTHON   ?= python3
+BENCH    ?= top
+CORNER   ?= tt
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+RTL      := rtl/caldac_seq.sv rtl/caldac_thermo.sv
+CELLS_V  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+TYP_LIB  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+export TMPDIR ?= /tmp
+
+.PHONY: all build rtl logic-power shell test sim signoff clean
+
+all: build
+	signoff sim signoff/caldac.toml top --corner tt
+
+build: rtl logic-power shell
+
+# SEQUENCER FOR CO-SIMULATION
+rtl: build/rtl/caldac_seq.vvp
+
+build/rtl/caldac_seq.vvp: rtl/caldac_seq_cosim.sv $(RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -s caldac_seq_cosim -o $@ $^
+
+# LOGIC POWER
+logic-power: build/logic/power.txt
+
+build/logic/typ.lib: $(TYP_LIB)
+	mkdir -p $(@D)
+	cp $< $@
+
+build/logic/caldac_seq.v: flow/synth.ys $(RTL) build/logic/typ.lib
+	yosys -q -l build/logic/synth.log flow/synth.ys
+
+build/logic/activity.vcd: tb/activity_tb.sv build/logic/caldac_seq.v
+	iverilog -g2012 -o build/logic/activity.vvp $^ $(CELLS_V)/sg13g2_udp.v $(CELLS_V)/sg13g2_stdcell.v 2> build/logic/activity.log || (cat build/logic/activity.log; false)
+	vvp -n build/logic/activity.vvp >> build/logic/activity.log
+
+build/logic/power.txt: flow/power.tcl build/logic/caldac_seq.v build/logic/activity.vcd
+	sta -no_init -exit flow/power.tcl > build/logic/power.log 2>&1 || (cat build/logic/power.log; false)
+
+# BENCH SHELL
+shell: benches/seq_shell.spice
+
+benches/seq_shell.spice: benches/gen_seq_shell.py
+	$(PYTHON) $<
+
+# CHECKS
+test:
+	$(PYTHON) -m pytest -q tests
+
+sim: build
+	signoff sim signoff/caldac.toml $(BENCH) --corner $(CORNER)
+
+signoff: build
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,191 @@
+* UP SHIFTER
+.subckt caldac_bias_up AVDD DVDD VSS in out outb
+xinvp inb in DVDD DVDD sg13_lv_pmos w=0.6u l=0.13u   ; complement, DVDD domain
+xinvn inb in VSS VSS sg13_lv_nmos w=0.3u l=0.13u     ; complement, DVDD domain
+xpulln outb in VSS VSS sg13_hv_nmos w=2u l=0.45u     ; wide, must win at 1.08 V gate drive
+xpullc out inb VSS VSS sg13_hv_nmos w=2u l=0.45u     ; wide, must win at 1.08 V gate drive
+xlatchb outb out AVDD AVDD sg13_hv_pmos w=0.3u l=1u  ; weak cross-coupled load
+xlatch out outb AVDD AVDD sg13_hv_pmos w=0.3u l=1u   ; weak cross-coupled load
+.ends caldac_bias_up
+
+* DOWN SHIFTER
+.subckt caldac_bias_down DVDD VSS in inb out
+xpulln nb in VSS VSS sg13_hv_nmos w=1u l=0.45u       ; hv gate takes the AVDD-level input
+xpullc nt inb VSS VSS sg13_hv_nmos w=1u l=0.45u      ; hv gate takes the AVDD-level input
+xlatchb nb nt DVDD DVDD sg13_lv_pmos w=0.3u l=0.5u   ; weak cross-coupled load
+xlatch nt nb DVDD DVDD sg13_lv_pmos w=0.3u l=0.5u    ; weak cross-coupled load
+xbufp out nb DVDD DVDD sg13_lv_pmos w=1u l=0.13u     ; output buffer
+xbufn out nb VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; output buffer
+.ends caldac_bias_down
+
+.subckt caldac_bias AVDD DVDD VSS pd_n fast bias_ok VBP VBC VCM VCMC VTRIM0 VDIVG IREF IOFF IB_OTA IB_IV
+
+* CONTROLS
+xshpd AVDD DVDD VSS pd_n on_h off_h caldac_bias_up
+xshfast AVDD DVDD VSS fast fast_h fast_n caldac_bias_up
+
+* CORE
+* Unit current I_B = 2.5 uA per branch. R2 / R1 sets the PTAT share so that I_B x R is flat
+* over temperature.
+xpa core_a pgate AVDD AVDD sg13_hv_pmos w=4u l=4u          ; unit mirror, long for output resistance
+xpb core_b pgate AVDD AVDD sg13_hv_pmos w=4u l=4u          ; unit mirror
+xq1 VSS VSS core_a pnpMPA                                  ; ratio 1
+xq2a VSS VSS core_e pnpMPA                                 ; ratio 8, one of eight
+xq2b VSS VSS core_e pnpMPA                                 ; ratio 8
+xq2c VSS VSS core_e pnpMPA                                 ; ratio 8
+xq2d VSS VSS core_e pnpMPA                                 ; ratio 8
+xq2e VSS VSS core_e pnpMPA                                 ; ratio 8
+xq2f VSS VSS core_e pnpMPA                                 ; ratio 8
+xq2g VSS VSS core_e pnpMPA                                 ; ratio 8
+xq2h VSS VSS core_e pnpMPA                                 ; ratio 8
+xr1 core_b core_e VSS rppd w=0.5u l=109u b=0               ; PTAT resistor
+xr2a core_a VSS VSS rppd w=0.5u l=931u b=0                 ; CTAT resistor, same as xr2b
+xr2b core_b VSS VSS rppd w=0.5u l=931u b=0                 ; CTAT resistor
+
+* core amplifier, pMOS pair because the inputs sit at one VBE
+xamptail amp_tail pgate AVDD AVDD sg13_hv_pmos w=4u l=4u          ; 2.5 uA tail
+xampa amp_mirror core_a amp_tail AVDD sg13_hv_pmos w=8u l=2u      ; large for low offset
+xampb amp_out core_b amp_tail AVDD sg13_hv_pmos w=8u l=2u         ; large for low offset
+xampma amp_mirror amp_mirror VSS VSS sg13_hv_nmos w=2u l=4u       ; load, half of xgain
+xampmb amp_out amp_mirror VSS VSS sg13_hv_nmos w=2u l=4u          ; load, half of xgain
+xampc amp_out VSS cap_cmim w=37u l=37u                            ; 2 pF dominant pole
+xgain pgate amp_out VSS VSS sg13_hv_nmos w=4u l=4u                ; twice the load at twice the current, so no offset
+xgaind pgate pgate AVDD AVDD sg13_hv_pmos w=4u l=4u               ; unit mirror input
+
+* START-UP
+* sense goes high once the core current passes about a sixth of I_B. The resistor makes the
+* threshold absolute and holds sense low while the core is dead, when the mirrors only leak.
+* Until then the kick lifts the amplifier output, which leaves the amplifier in control when it
+* lets go.
+xsensep sense pgate AVDD AVDD sg13_hv_pmos w=4u l=4u       ; unit mirror
+xsenser sense VSS VSS rhigh w=0.5u l=1100u b=0             ; 3 MOhm, high-ohmic poly for area
+xsenseoff sense off_h VSS VSS sg13_hv_nmos w=0.5u l=0.5u   ; clears sense in power-down
+xkick kick sense AVDD AVDD sg13_hv_pmos w=0.5u l=10u       ; long, about 5 uA
+xkickoff amp_out off_h kick AVDD sg13_hv_pmos w=0.5u l=1u  ; no kick in power-down
+
+* NMOS REFERENCE
+xnrefp ngate pgate AVDD AVDD sg13_hv_pmos w=4u l=4u        ; unit mirror
+xnref ngate ngate VSS VSS sg13_hv_nmos w=2u l=4u           ; 2.5 uA reference
+xib_ota IB_OTA ngate VSS VSS sg13_hv_nmos w=4u l=4u        ; 5 uA
+xib_iv IB_IV ngate VSS VSS sg13_hv_nmos w=4u l=4u          ; 5 uA
+
+* VBP
+xvbpr vbp_core vbp_core AVDD AVDD sg13_hv_pmos w=16u l=4u  ; MAIN replica
+xvbps vbp_core ngate VSS VSS sg13_hv_nmos w=8.4u l=4u      ; 11.25 uA at the replica's V_DS
+xvbpf vbp_core VBP VSS rppd w=0.5u l=38u b=0               ; 20 kOhm, no more noise than the replica
+xvbpc VBP AVDD cap_cmim w=37u l=37u                        ; 2 pF to AVDD, so supply steps stay common
+xvbpsw VBP fast_n vbp_core AVDD sg13_hv_pmos w=2u l=0.45u   ; shorts the filter while fast
+xvbpd1 vbp_core fast_h vbp_core AVDD sg13_hv_pmos w=1u l=0.45u  ; half-size dummy
+xvbpd2 VBP fast_h VBP AVDD sg13_hv_pmos w=1u l=0.45u       ; half-size dummy
+xvbpoff VBP on_h AVDD AVDD sg13_hv_pmos w=1u l=0.45u       ; cells off in power-down
+
+* VBC
+* The drop across xvbcr is the V_SD of MAIN.
+xvbcr AVDD vbc_src VSS rppd w=0.5u l=296u b=0              ; 154 kOhm, 0.48 V at 3.125 uA
+xvbcd VBC VBC vbc_src AVDD sg13_hv_pmos w=2u l=1u          ; quarter CASC at quarter current
+xvbcs VBC ngate VSS VSS sg13_hv_nmos w=2.5u l=4u           ; 3.125 uA
+xvbcc VBC AVDD cap_cmim w=26u l=26u                        ; 1 pF against cascode kickback
+xvbcoff VBC on_h AVDD AVDD sg13_hv_pmos w=1u l=0.45u       ; cascodes off in power-down
+
+* VTRIM0
+xtrimr VTRIM0 VTRIM0 AVDD AVDD sg13_hv_pmos w=1.2u l=6u    ; two TRIMs, so the hold cap settles in time
+xtrims VTRIM0 ngate VSS VSS sg13_hv_nmos w=2u l=4u         ; 2.5 uA
+xtrimoff VTRIM0 on_h AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ; minimum, only pulls a gate node
+
+* VDIVG
+* A follower drives the replica's source, because the divider gates take about 25 pF and the
+* resistor leg alone could not charge them in time. The replica wells sit on their own source,
+* as the divider's do on DIV.
+xdivp div_gate pgate AVDD AVDD sg13_hv_pmos w=4u l=4u      ; unit mirror
+xdivd div_gate div_gate div_top VSS sg13_hv_nmos w=8u l=1u ; follower's Vgs at the same density
+xdivr div_top VSS VSS rppd w=0.5u l=1505u b=0              ; 774 kOhm, 1.95 V
+xdivf AVDD div_gate div_ref VSS sg13_hv_nmos w=5u l=1u     ; follower, 1.56 uA
+xdiva div_mid VDIVG div_ref div_ref sg13_hv_pmos w=48u l=8u ng=32   ; 32 units, upper half
+xdivb VDIVG VDIVG div_mid div_ref sg13_hv_pmos w=48u l=8u ng=32     ; 32 units, lower half
+xdivs VDIVG ngate VSS VSS sg13_hv_nmos w=1.25u l=4u        ; 32 x 48.83 nA
+xdivoff VDIVG off_h VSS VSS sg13_hv_nmos w=1u l=0.45u      ; divider gate low in power-down
+
+* VCM
+xvcmp VCM pgate AVDD AVDD sg13_hv_pmos w=4u l=4u           ; unit mirror
+xvcmr VCM VSS VSS rppd w=0.5u l=1163u b=0                  ; 600 kOhm
+xvcmc VCM VSS cap_cmim w=10u l=10u                         ; 0.15 pF, settles within bias_ok's delay
+
+* VCMC
+xvcrp vcmc_ref pgate AVDD AVDD sg13_hv_pmos w=4u l=4u      ; unit mirror
+xvcrr vcmc_ref VSS VSS rppd w=0.5u l=1163u b=0             ; 600 kOhm, same as VCM
+xvcrc vcmc_ref VSS cap_cmim w=10u l=10u                    ; 0.15 pF, settles within bias_ok's delay
+xbuft buf_tail ngate VSS VSS sg13_hv_nmos w=2u l=4u        ; 2.5 uA, slews buf_out in time
+xbufa buf_mirror vcmc_ref buf_tail VSS sg13_hv_nmos w=4u l=1u ; short for gm, 1.25 uA per side
+xbufb buf_out VCMC buf_tail VSS sg13_hv_nmos w=4u l=1u     ; same as xbufa
+xbufma buf_mirror buf_mirror AVDD AVDD sg13_hv_pmos w=2u l=2u ; mirror load, long for gain
+xbufmb buf_out buf_mirror AVDD AVDD sg13_hv_pmos w=2u l=2u ; same as xbufma
+xbufc buf_out VSS cap_cmim w=26u l=26u                     ; 1 pF dominant pole
+xbuff AVDD buf_out VCMC VSS sg13_hv_nmos w=8u l=1u         ; follower
+xbufs VCMC ngate VSS VSS sg13_hv_nmos w=2u l=4u            ; 2.5 uA, covers R_cal's current
+xbufl VCMC VSS cap_cmim w=18u l=18u                        ; 0.5 pF, output pole well above the loop
+xbufoff buf_out off_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u  ; follower off in power-down
+
+* CASCODE GATE
+* Puts the sink cascodes' sources at 0.65 V.
+xvcnp vcn pgate AVDD AVDD sg13_hv_pmos w=4u l=4u           ; unit mirror
+xvcnd vcn vcn vcn_src VSS sg13_hv_nmos w=4u l=1u           ; sink cascode density
+xvcnr vcn_src VSS VSS rppd w=0.5u l=505u b=0               ; 260 kOhm, 0.65 V
+xvcnoff vcn off_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u      ; minimum, only pulls a gate node
+
+* IREF
+xirp iref_core pgate AVDD AVDD sg13_hv_pmos w=20u l=4u     ; 12.5 uA
+xirdc iref_core vcn iref_dx VSS sg13_hv_nmos w=20u l=1u    ; same as the sink cascode
+xirdm iref_dx iref_core iref_ds VSS sg13_hv_nmos w=100u l=10u   ; same as the sink
+xirdr iref_ds VSS VSS rppd w=0.5u l=31u b=0                ; same as the sink degeneration
+xirf iref_core iref_gate VSS rppd w=0.5u l=38u b=0         ; 20 kOhm filter
+xirc iref_gate VSS cap_cmim w=26u l=26u                    ; 1 pF, the sink gate adds 3 pF
+xirsw iref_gate fast_h iref_core VSS sg13_hv_nmos w=2u l=0.45u  ; shorts the filter while fast
+xird1 iref_core fast_n iref_core VSS sg13_hv_nmos w=1u l=0.45u  ; half-size dummy
+xird2 iref_gate fast_n iref_gate VSS sg13_hv_nmos w=1u l=0.45u  ; half-size dummy
+xiroff iref_gate off_h VSS VSS sg13_hv_nmos w=1u l=0.45u   ; pulls 4 pF of gate line
+xisc IREF vcn iref_x VSS sg13_hv_nmos w=20u l=1u           ; cascode
+xism iref_x iref_gate iref_s VSS sg13_hv_nmos w=100u l=10u ; 1000 um2 against flicker noise
+xisr iref_s VSS VSS rppd w=0.5u l=31u b=0                  ; 16 kOhm, 0.2 V
+
+* IOFF
+xofp ioff_core pgate AVDD AVDD sg13_hv_pmos w=20u l=4u     ; 12.5 uA, one eighth of IOFF
+xofdc ioff_core vcn ioff_dx VSS sg13_hv_nmos w=20u l=1u    ; one eighth of the sink cascode
+xofdm ioff_dx ioff_core ioff_ds VSS sg13_hv_nmos w=20u l=10u    ; one eighth of the sink
+xofdr ioff_ds VSS VSS rppd w=1u l=62u b=0                  ; eight times the sink degeneration
+xoff ioff_core ioff_gate VSS rppd w=0.5u l=38u b=0         ; 20 kOhm filter
+xofc ioff_gate VSS cap_cmim w=26u l=26u                    ; 1 pF, the sink gate adds 5 pF
+xofsw ioff_gate fast_h ioff_core VSS sg13_hv_nmos w=2u l=0.45u  ; shorts the filter while fast
+xofd1 ioff_core fast_n ioff_core VSS sg13_hv_nmos w=1u l=0.45u  ; half-size dummy
+xofd2 ioff_gate fast_n ioff_gate VSS sg13_hv_nmos w=1u l=0.45u  ; half-size dummy
+xofoff ioff_gate off_h VSS VSS sg13_hv_nmos w=1u l=0.45u   ; pulls 6 pF of gate line
+xosc IOFF vcn ioff_x VSS sg13_hv_nmos w=160u l=1u          ; cascode
+xosm ioff_x ioff_gate ioff_s VSS sg13_hv_nmos w=160u l=10u ; 1600 um2, V_DSAT under 0.3 V
+xosr ioff_s VSS VSS rppd w=8u l=62u b=0                    ; 2 kOhm, 0.2 V, same squares as xofdr
+
+* READY
+* bias_ok follows sense after an RC delay that covers the slowest line. The RC hangs on a buffer,
+* because its charging current on sense itself would hold the comparator at its trip point.
+* supply turns on once AVDD - 1.95 V exceeds a pMOS threshold, near 2.7 V, so bias_ok stays low
+* through a supply ramp.
+xsupp supply div_top AVDD AVDD sg13_hv_pmos w=8u l=2u      ; wide, trips close to its threshold
+xsupn supply ngate VSS VSS sg13_hv_nmos w=0.5u l=4u        ; 0.625 uA
+xrunip sense_n sense AVDD AVDD sg13_hv_pmos w=0.5u l=1u    ; NAND of sense and supply
+xrunip2 sense_n supply AVDD AVDD sg13_hv_pmos w=0.5u l=1u  ; NAND of sense and supply
+xrunin sense_n sense run_mid VSS sg13_hv_nmos w=1u l=1u    ; NAND of sense and supply
+xrunin2 run_mid supply VSS VSS sg13_hv_nmos w=1u l=1u      ; NAND of sense and supply
+xrunbp run sense_n AVDD AVDD sg13_hv_pmos w=2u l=0.45u     ; drives the delay RC
+xrunbn run sense_n VSS VSS sg13_hv_nmos w=1u l=0.45u       ; drives the delay RC
+xokr run ok_delay VSS rppd w=0.5u l=962u b=0               ; 500 kOhm
+xokc ok_delay VSS cap_cmim w=77u l=77u                     ; 8.9 pF
+xokoff ok_delay off_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u  ; minimum, discharges the delay cap
+xokip okb_h ok_delay AVDD AVDD sg13_hv_pmos w=0.5u l=1u    ; slow input, long to limit crossing current
+xokin okb_h ok_delay VSS VSS sg13_hv_nmos w=0.5u l=1u      ; slow input, long to limit crossing current
+xokbp ok_h okb_h AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u     ; minimum, drives the down shifter
+xokbn ok_h okb_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u       ; minimum, drives the down shifter
+xokdown DVDD VSS ok_h okb_h bias_ok caldac_bias_down
+
+* POWER-DOWN
+xpgoff pgate on_h AVDD AVDD sg13_hv_pmos w=1u l=0.45u      ; holds the whole mirror off
+xampoff amp_out off_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u  ; minimum, only pulls a gate node
+xngoff ngate off_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u     ; minimum, only pulls a gate node
+.ends caldac_bias
