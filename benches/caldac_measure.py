@@ -175,3 +175,45 @@ def frozen_hold_term(current_density, crossover_hz, cells, r_f):
 def rss(*terms):
     """Root sum of squares."""
     return math.sqrt(sum(term * term for term in terms))
+
+
+def measure_phase_readouts(wave, cells, threshold, period):
+    """V(CAL) - V(VCMC) in every measure clock, as (time, cell, volts) in time order.
+
+    A measure clock starts where a cell's cal line rises with preset high and
+    lasts one clock. The hold clock at the end of a slot also has preset high
+    with the cell in CAL, but starts with preset, not with cal, so it is left
+    out. The reading is the mean over the second half of the clock, after the
+    switching edge has settled.
+    """
+    time = wave["time"]
+    preset = wave["preset"] > threshold
+    readouts = []
+    for cell in range(cells):
+        selected = wave[f"cal{cell}"]
+        both = ((selected > threshold) & preset).astype(float)
+        starts = crossings(time, both, 0.5)
+        ends = crossings(time, both, 0.5, rising=False)
+        entries = crossings(time, selected, threshold)
+        for start in starts:
+            later = ends[ends > start]
+            if len(later) == 0:
+                continue
+            length = later[0] - start
+            if not 0.8 * period < length < 1.2 * period:
+                continue
+            if len(entries) == 0 or np.min(np.abs(entries - start)) > 0.2 * period:
+                continue
+            difference = wave["cal"] - wave["vcmc"]
+            volts = mean_between(time, difference, start + 0.5 * period, later[0] - 0.05 * period)
+            readouts.append((float(start), cell, volts))
+    return sorted(readouts)
+
+
+def pass_readouts(readouts, first, cells):
+    """The cells' readouts of one pass: the next `cells` readouts from index first, each cell once."""
+    chosen = readouts[first:first + cells]
+    if len(chosen) != cells or len({cell for _, cell, _ in chosen}) != cells:
+        raise MeasureError(f"expected one readout of each of {cells} cells from readout {first}, "
+                           f"found {len(chosen)} readouts")
+    return [volts for _, _, volts in chosen]

@@ -24,8 +24,10 @@ def shell() -> str:
         f".subckt caldac_seq_shell {ports}",
         "",
         "* PIN SAMPLING",
+        "* One threshold, so the bridge never passes an unknown level, which the RTL",
+        "* would take as a second clock edge.",
         "aadc [" + " ".join(INPUTS) + "] [" + " ".join(f"{name}_q" for name in INPUTS) + "] seq_adc",
-        ".model seq_adc adc_bridge(in_low={0.3*dvdd} in_high={0.7*dvdd} rise_delay=10p fall_delay=10p)",
+        ".model seq_adc adc_bridge(in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=10p fall_delay=10p)",
     ]
     lines += [f"c{name} {name} 0 {CELL_INPUT_FARADS}" for name in INPUTS]
     lines += [

@@ -1,113 +1,196 @@
-pm_cal: calibration loop gain by a Tian probe between the OTA output and CALG
+pm_cal: calibration loop gain by a Tian probe between the OTA output and CALG, in the converter built from its blocks
 
-* SUPPLIES
+* SUPPLIES AND LOAD
 vavdd AVDD 0 {vdd}
 vdvdd DVDD 0 {dvdd}
+vret ret 0 1.5
+rload OUT ret 10k
+cload OUT ret 50p
 
-* BIAS AND ARRAY STAND-INS
-* Bench sources and replicas of the fixed cell sizes, until the real bias and array are wired in.
-.subckt standins AVDD VCMC S vbp vbc vtrim0 IB_OTA
-ibota IB_OTA 0 5u
-vvcmc VCMC 0 1.5
-vvs S 0 1.5
-imain vbp 0 11.25u
-xmainrep vbp vbp AVDD AVDD sg13_hv_pmos w=16u l=4u
-vcascsrc cascsrc 0 {vdd-0.5}
-icasc vbc 0 12.5u
-xcascrep vbc vbc cascsrc AVDD sg13_hv_pmos w=8u l=1u
-itrim vtrim0 0 1.25u
-xtrimrep vtrim0 vtrim0 AVDD AVDD sg13_hv_pmos w=0.6u l=6u
-.ends standins
+* LOGIC LEVELS
+* One source per group of inputs that a mode changes, each input through its own 2 kOhm.
+vhigh high 0 {dvdd}
+vlow low 0 0
+vwide widesrc 0 0
+vslot slot 0 0        $ cell 0 in CAL, the spare in its role
+vpreset presetsrc 0 0 $ the PRESET state
 
-* One cell in CAL with its hold switch closed, IREF, and the other 16 hold nodes, which are
-* closed in preset only (one device for all 16).
-.subckt cellpath AVDD CALG CAL S vbp vbc extra=0
-xmain mid vbp AVDD AVDD sg13_hv_pmos w=16u l=4u
-xtrim mid held AVDD AVDD sg13_hv_pmos w=0.6u l=6u
-xcasc drain vbc mid AVDD sg13_hv_pmos w=8u l=1u
-xswc CAL 0 drain AVDD sg13_hv_pmos w=4u l=0.45u
-xsws S AVDD drain AVDD sg13_hv_pmos w=4u l=0.45u
-xhold held 0 CALG AVDD sg13_hv_pmos w=4u l=0.45u
-xdummy held AVDD held AVDD sg13_hv_pmos w=2u l=0.45u
-xchold held AVDD cap_cmim w=25.8u l=25.8u
-iref CAL 0 12.5u
-ccal CAL 0 2p  $ estimate: IREF drain, 16 open CAL switches and wiring
-ccalg CALG 0 0.2p  $ estimate: 16 open hold switches and wiring
-vholdrest gaterest 0 {vdd*(1-extra)}
-xholdrest heldrest gaterest CALG AVDD sg13_hv_pmos w=64u l=0.45u
-xcholdrest heldrest AVDD cap_cmim w=103.3u l=103.3u
-.ends cellpath
-
-* CONTROLS, AS A STANDARD CELL DRIVES THEM
-.subckt controls DVDD pd_n preset wide pre=0 wide=0
-vpd pdsrc 0 {dvdd}
-rpd pdsrc pd_n 2k
-vpre presrc 0 {pre*dvdd}
-rpre presrc preset 2k
-vwide widesrc 0 {wide*dvdd}
+* BIAS AND OTA CONTROLS
+rpd high pd_n 2k
+rfast low fast 2k
+rpreset presetsrc preset 2k
 rwide widesrc wide 2k
-.ends controls
 
-* CALIBRATION LOOP, OPENED BETWEEN CALG OF THE OTA AND THE CELL
-* Each case is built twice, for the voltage and the current injection, so that both probe runs
-* come from one AC analysis.
-.subckt calloop AVDD DVDD wide=0 vac=0 iac=0
-xstandins AVDD VCMC S vbp vbc vtrim0 IB_OTA standins
-xcontrols DVDD pd_n preset wide controls pre=0 wide={wide}
-xdut AVDD DVDD 0 pd_n preset wide IB_OTA CAL VCMC vtrim0 DRIVE caldac_calota
-vprobe CALG DRIVE dc 0 ac {vac}
-iprobe 0 CALG dc 0 ac {iac}
-xcell AVDD CALG CAL S vbp vbc cellpath extra=0
-.ends calloop
+* CELL CONTROLS
+* Code 2047 puts eight M roles on S. The feeder stays on DIV in every state but OFF.
+ron0 presetsrc on0 2k
+ron1 high on1 2k
+ron2 high on2 2k
+ron3 high on3 2k
+ron4 high on4 2k
+ron5 high on5 2k
+ron6 high on6 2k
+ron7 high on7 2k
+ron8 low on8 2k
+ron9 low on9 2k
+ron10 low on10 2k
+ron11 low on11 2k
+ron12 low on12 2k
+ron13 low on13 2k
+ron14 low on14 2k
+ron15 low on15 2k
+ron16 slot on16 2k
+rcal0 slot cal0 2k
+rcal1 low cal1 2k
+rcal2 low cal2 2k
+rcal3 low cal3 2k
+rcal4 low cal4 2k
+rcal5 low cal5 2k
+rcal6 low cal6 2k
+rcal7 low cal7 2k
+rcal8 low cal8 2k
+rcal9 low cal9 2k
+rcal10 low cal10 2k
+rcal11 low cal11 2k
+rcal12 low cal12 2k
+rcal13 low cal13 2k
+rcal14 low cal14 2k
+rcal15 low cal15 2k
+rcal16 presetsrc cal16 2k
+rdiv15 high div15 2k
+rdiv16 low div16 2k
+rtrk0 high trk0 2k
+rtrk1 presetsrc trk1 2k
+rtrk2 presetsrc trk2 2k
+rtrk3 presetsrc trk3 2k
+rtrk4 presetsrc trk4 2k
+rtrk5 presetsrc trk5 2k
+rtrk6 presetsrc trk6 2k
+rtrk7 presetsrc trk7 2k
+rtrk8 presetsrc trk8 2k
+rtrk9 presetsrc trk9 2k
+rtrk10 presetsrc trk10 2k
+rtrk11 presetsrc trk11 2k
+rtrk12 presetsrc trk12 2k
+rtrk13 presetsrc trk13 2k
+rtrk14 presetsrc trk14 2k
+rtrk15 presetsrc trk15 2k
+rtrk16 presetsrc trk16 2k
 
-* PRESET FOLLOWER, OPENED BETWEEN DRIVE AND SENSE OF THE OTA CORE
-.subckt presetloop AVDD DVDD vac=0 iac=0
-xstandins AVDD VCMC S vbp vbc vtrim0 IB_OTA standins
-xcontrols DVDD pd_n preset wide controls pre=1 wide=1
-xdut AVDD DVDD 0 pd_n preset wide IB_OTA CAL VCMC vtrim0 DRIVE CALG caldac_calota_core
-vprobe CALG DRIVE dc 0 ac {vac}
-iprobe 0 CALG dc 0 ac {iac}
-xcell AVDD CALG CAL S vbp vbc cellpath extra=1
-.ends presetloop
+* DIVIDER CONTROLS
+rd0 low d0 2k
+rd1 low d1 2k
+rd2 low d2 2k
+rd3 low d3 2k
+rd4 low d4 2k
+rd5 low d5 2k
+rd6 low d6 2k
+rd7 low d7 2k
 
-* MODES
-xburstv AVDD DVDD calloop wide=1 vac=1
-xbursti AVDD DVDD calloop wide=1 iac=1
-xrotatev AVDD DVDD calloop wide=0 vac=1
-xrotatei AVDD DVDD calloop wide=0 iac=1
-xpresetv AVDD DVDD presetloop vac=1
-xpreseti AVDD DVDD presetloop iac=1
+* HELD GATES
+* Outside the PRESET state the held gates of cells 1 to 16 have no DC path. 1 GOhm to VTRIM0
+* stands in for the charge of their last refresh, so their cells run at the nominal current.
+rkeep1 xarray.xcell1.held VTRIM0 1g
+rkeep2 xarray.xcell2.held VTRIM0 1g
+rkeep3 xarray.xcell3.held VTRIM0 1g
+rkeep4 xarray.xcell4.held VTRIM0 1g
+rkeep5 xarray.xcell5.held VTRIM0 1g
+rkeep6 xarray.xcell6.held VTRIM0 1g
+rkeep7 xarray.xcell7.held VTRIM0 1g
+rkeep8 xarray.xcell8.held VTRIM0 1g
+rkeep9 xarray.xcell9.held VTRIM0 1g
+rkeep10 xarray.xcell10.held VTRIM0 1g
+rkeep11 xarray.xcell11.held VTRIM0 1g
+rkeep12 xarray.xcell12.held VTRIM0 1g
+rkeep13 xarray.xcell13.held VTRIM0 1g
+rkeep14 xarray.xcell14.held VTRIM0 1g
+rkeep15 xarray.xcell15.held VTRIM0 1g
+rkeep16 xarray.xcell16.held VTRIM0 1g
+
+* CONVERTER
+xbias AVDD DVDD 0 pd_n fast bias_ok VBP VBC VCM VCMC VTRIM0 VDIVG CAL S IB_OTA IB_IV caldac_bias
+cbias_ok bias_ok 0 5f  $ sequencer input
+xarray AVDD DVDD 0 VBP VBC CALG S CAL DIV
++ on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16
++ cal0 cal1 cal2 cal3 cal4 cal5 cal6 cal7 cal8 cal9 cal10 cal11 cal12 cal13 cal14 cal15 cal16
++ div15 div16
++ trk0 trk1 trk2 trk3 trk4 trk5 trk6 trk7 trk8 trk9 trk10 trk11 trk12 trk13 trk14 trk15 trk16
++ caldac_array
+xdiv AVDD DVDD 0 VDIVG DIV S d0 d1 d2 d3 d4 d5 d6 d7 caldac_div
+xota AVDD DVDD 0 pd_n preset wide IB_OTA CAL VCMC VTRIM0 DRIVE CALG caldac_calota_core
+xiv AVDD DVDD 0 pd_n IB_IV VCM S OUT caldac_iv
+
+* TIAN PROBE
+vprobe CALG DRIVE dc 0 ac 0
+iprobe 0 CALG dc 0 ac 0
 
 .control
-op
-let calg_burst = v(xburstv.calg)
-let cal_burst = v(xburstv.cal)
-let calg_preset = v(xpresetv.calg)
-let vtrim_preset = v(xpresetv.vtrim0)
-echo calg_burst_v = $&calg_burst
-echo cal_burst_v = $&cal_burst
-echo calg_preset_v = $&calg_preset
-echo vtrim0_v = $&vtrim_preset
-ac dec 40 10 1g
-let pm_worst = 180
+let dvdd_v = @vhigh[dc]
+let pm_worst = 360
+let found = 1
 foreach mode burst rotate preset
-  let tv = -v(x{$mode}v.drive)/v(x{$mode}v.calg)
-  let ip = i(v.x{$mode}i.vprobe)
+  let wide = dvdd_v
+  let slot = dvdd_v
+  let preset = 0
+  strcmp rotate $mode rotate
+  strcmp preset $mode preset
+  if $rotate = 0
+    let wide = 0
+  end
+  if $preset = 0
+    let slot = 0
+    let preset = dvdd_v
+  end
+  alter @vwide[dc] = $&wide
+  alter @vslot[dc] = $&slot
+  alter @vpreset[dc] = $&preset
+
+  op
+  let calg_dc = v(calg)
+  echo calg_{$mode}_v = $&calg_dc
+
+  * voltage injection
+  alter @vprobe[acmag] = 1
+  alter @iprobe[acmag] = 0
+  ac dec 40 10 1g
+  let tv = -v(drive)/v(calg)
+  set vplot = $curplot
+
+  * current injection
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 40 10 1g
+  let ip = i(vprobe)
   let ti = ip/(1-ip)
+  let tv = {$vplot}.tv
   let t = (tv*ti-1)/(tv+ti+2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
-  meas ac fc when tdb=0
-  meas ac phc find tph at=fc
-  meas ac gdc find tdb at=10
-  let pm = 180 + phc
-  echo pm_{$mode}_deg = $&pm
-  echo fc_{$mode}_hz = $&fc
-  echo loop_gain_{$mode}_db = $&gdc
-  if pm < pm_worst
-    let pm_worst = pm
+
+  * A failed meas keeps its old value and prints nothing, so each result starts from a mark
+  * that no loop gives.
+  let fc_{$mode}_hz = -1
+  meas ac fc_{$mode}_hz when tdb=0
+  let fc = fc_{$mode}_hz
+  if fc > 0
+    let margin = 180 + tph
+    let pm_{$mode}_deg = -1e9
+    meas ac pm_{$mode}_deg find margin at=$&fc
+    let pm = pm_{$mode}_deg
+    if pm > -1e8
+      if pm < pm_worst
+        let pm_worst = pm
+      end
+    else
+      let found = 0
+    end
+  else
+    let found = 0
   end
+  meas ac loop_gain_{$mode}_db find tdb at=10
 end
-echo pm_deg = $&pm_worst
+if found
+  echo pm_deg = $&pm_worst
+end
 .endc
 .end

@@ -61,7 +61,11 @@ xdut avdd dvdd 0 out bias_ok pd_n fast preset wide
 + trk0 trk1 trk2 trk3 trk4 trk5 trk6 trk7 trk8 trk9 trk10 trk11 trk12 trk13 trk14 trk15 trk16
 + caldac_top
 
-.options reltol=1e-5 vntol=1n abstol=1f method=gear
+* The held trim gates have no DC path while their switches are open, so the
+* operating point is singular without rshunt. 1 TOhm to ground moves a held
+* gate by about 0.1 mV in a 43 us refresh interval. abstol of 1 fA stalls the
+* supply branches at the first clock edge, so it is 10 fA.
+.options reltol=1e-5 vntol=1n abstol=1e-14 method=gear rshunt=1e12
 .save v(out) v(ready) v(en) v(load) v(code11) v(code0) i(vavdd) i(vdvdd)
 
 .control

@@ -209,3 +209,36 @@ def test_frozen_hold_term_known_answer():
 
 def test_rss():
     assert measure.rss(3, 4) == pytest.approx(5)
+
+
+# MEASURE-PHASE READOUTS
+def _slot_wave(errors, period=1.0, slot=4, step=0.01):
+    """Cells enter CAL one after another; a slot is measure, tracking, hold."""
+    count = len(errors)
+    time = np.arange(0, period * slot * (count + 1), step)
+    wave = {"time": time, "preset": np.zeros_like(time), "vcmc": np.full_like(time, 1.5)}
+    wave["cal"] = np.full_like(time, 1.5)
+    for cell, error in enumerate(errors):
+        start = (cell + 0.5) * slot * period
+        inside = (time >= start) & (time < start + slot * period)
+        wave[f"cal{cell}"] = inside.astype(float)
+        measure_clock = (time >= start) & (time < start + period)
+        hold_clock = (time >= start + (slot - 1) * period) & (time < start + slot * period)
+        wave["preset"][measure_clock | hold_clock] = 1
+        wave["cal"][measure_clock] = 1.5 + error
+        wave["cal"][hold_clock] = 1.5 - 10 * error
+    return wave
+
+
+def test_readouts_take_the_measure_clock_only():
+    errors = [1e-3, -2e-3, 0.5e-3]
+    readouts = measure.measure_phase_readouts(_slot_wave(errors), 3, 0.5, 1.0)
+    assert [cell for _, cell, _ in readouts] == [0, 1, 2]
+    assert [volts for _, _, volts in readouts] == pytest.approx(errors, rel=1e-3)
+
+
+def test_pass_readouts_need_every_cell_once():
+    readouts = [(0.0, 0, 1.0), (1.0, 1, 2.0), (2.0, 1, 3.0)]
+    with pytest.raises(measure.MeasureError, match="one readout of each"):
+        measure.pass_readouts(readouts, 0, 3)
+    assert measure.pass_readouts(readouts[:2], 0, 2) == [1.0, 2.0]

@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+"""Write the synthesised sequencer as a SPICE subcircuit built from the kit's standard cells."""
+import argparse
+import os
+import pathlib
+import re
+import sys
+
+CELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SUPPLIES = ("VDD", "VSS")
+ALIAS_OHMS = "1m"  # joins two ports that synthesis merged into one net
+
+IDENTIFIER = r"(?:\\\S+\s|[A-Za-z_][A-Za-z0-9_$]*)"
+NET = re.compile(r"\s*(" + IDENTIFIER + r")\s*(?:\[\s*(\d+)\s*\])?\s*$")
+MODULE = re.compile(r"\bmodule\s+(\w+)\s*\((.*?)\)\s*;(.*?)\bendmodule\b", re.S)
+DECLARATION = re.compile(r"^\s*(input|output|inout|wire)\s+(?:\[\s*(\d+)\s*:\s*(\d+)\s*\]\s+)?(" + IDENTIFIER + r")\s*;", re.M)
+INSTANCE = re.compile(r"^\s*(\w+)\s+(" + IDENTIFIER + r")\s*\((.*?)\)\s*;", re.M | re.S)
+PIN = re.compile(r"\.(\w+)\s*\(([^()]*)\)")
+ASSIGN = re.compile(r"^\s*assign\s+([^=;]+?)\s*=\s*([^;]+?)\s*;", re.M)
+
+
+class NetlistError(Exception):
+    pass
+
+
+def spice_name(name, bit):
+    name = name.strip().lstrip("\\")
+    name = re.sub(r"[^A-Za-z0-9_]", "_", name)
+    return name if bit is None else f"{name}{bit}"
+
+
+def parse_net(text):
+    match = NET.match(text)
+    if not match:
+        raise NetlistError(f"unsupported net expression '{text.strip()}'")
+    bit = match.group(2)
+    return spice_name(match.group(1), None if bit is None else int(bit))
+
+
+def parse_verilog(text):
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", "", text)
+    modules = MODULE.findall(text)
+    if len(modules) != 1:
+        raise NetlistError(f"expected one module in the gate netlist, found {len(modules)}")
+    module, header, body = modules[0]
+
+    # PORTS, MSB FIRST
+    widths = {}
+    directions = {}
+    for kind, msb, lsb, name in DECLARATION.findall(body):
+        name = name.strip()
+        if kind != "wire":
+            directions[name] = kind
+            widths[name] = None if msb == "" else (int(msb), int(lsb))
+    ports = []
+    for name in (part.strip() for part in header.split(",")):
+        if name not in directions:
+            raise NetlistError(f"port '{name}' has no direction")
+        if widths[name] is None:
+            ports.append(spice_name(name, None))
+        else:
+            msb, lsb = widths[name]
+            step = -1 if msb >= lsb else 1
+            ports += [spice_name(name, bit) for bit in range(msb, lsb + step, step)]
+    if len(set(ports)) != len(ports):
+        raise NetlistError("two ports map to the same SPICE name")
+
+    # CELLS
+    instances = []
+    for cell, instance, pins in INSTANCE.findall(body):
+        if cell in ("module", "input", "output", "inout", "wire", "assign"):
+            continue
+        connections = {pin: parse_net(net) for pin, net in PIN.findall(pins)}
+        if not connections:
+            raise NetlistError(f"instance '{instance.strip()}' of {cell} has no named pins")
+        instances.append((cell, spice_name(instance, None), connections))
+    if not instances:
+        raise NetlistError("the gate netlist holds no cells")
+
+    # ALIASES
+    aliases = []
+    for left, right in ASSIGN.findall(body):
+        if re.search(r"'[bhd]", right):
+            raise NetlistError(f"constant in 'assign {left} = {right}'; synthesis must map it to a tie cell")
+        aliases.append((parse_net(left), parse_net(right)))
+    return module, ports, instances, aliases
+
+
+def parse_cells(text):
+    cells = {}
+    name = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            cells[name] = {"ports": words[2:], "lines": [line]}
+        elif name is not None:
+            cells[name]["lines"].append(line)
+            if words[0].lower() == ".ends":
+                name = None
+    if not cells:
+        raise NetlistError("no .subckt in the standard-cell SPICE")
+    return cells
+
+
+def resolve(aliases, ports):
+    parent = {}
+
+    def find(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for left, right in aliases:
+        first, second = find(left), find(right)
+        if first == second:
+            continue
+        # A port name must survive as the name of its net.
+        if second in ports and first not in ports:
+            first, second = second, first
+        parent[second] = first
+
+    joined = [(find(port), port) for port in ports if find(port) != port]
+    return find, joined
+
+
+def subcircuit(module, ports, instances, aliases, cells):
+    find, joined = resolve(aliases, ports)
+    used = sorted({cell for cell, _, _ in instances})
+    missing = [cell for cell in used if cell not in cells]
+    if missing:
+        raise NetlistError(f"cells missing from the standard-cell SPICE: {', '.join(missing)}")
+
+    lines = [f"* {module} from the kit's standard cells, written by flow/logic_spice.py", ""]
+    lines.append("* STANDARD CELLS")
+    for cell in used:
+        lines += cells[cell]["lines"]
+    lines += ["", "* SEQUENCER", f".subckt {module} {' '.join(ports)} {' '.join(SUPPLIES)}"]
+    for cell, instance, connections in instances:
+        nodes = []
+        for pin in cells[cell]["ports"]:
+            if pin in SUPPLIES:
+                nodes.append(pin)
+            elif pin in connections:
+                nodes.append(find(connections[pin]))
+            else:
+                raise NetlistError(f"pin {pin} of {cell} instance {instance} is unconnected")
+        extra = set(connections) - set(cells[cell]["ports"])
+        if extra:
+            raise NetlistError(f"{cell} instance {instance} names pins the cell lacks: {', '.join(sorted(extra))}")
+        lines.append(f"x{instance} {' '.join(nodes)} {cell}")
+    for index, (net, port) in enumerate(joined):
+        lines.append(f"ralias{index} {net} {port} {ALIAS_OHMS}")
+    lines += [f".ends {module}", ""]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("verilog", nargs="?", default="build/logic/caldac_seq.v")
+    parser.add_argument("output", nargs="?", default="build/logic/caldac_seq.spice")
+    parser.add_argument("--cells", help="standard-cell SPICE (default: the kit's, under $PDK_ROOT)")
+    arguments = parser.parse_args()
+
+    cells_path = arguments.cells
+    if cells_path is None:
+        if "PDK_ROOT" not in os.environ:
+            raise NetlistError("PDK_ROOT is not set")
+        cells_path = pathlib.Path(os.environ["PDK_ROOT"]) / CELL_SPICE
+    for path in (pathlib.Path(arguments.verilog), pathlib.Path(cells_path)):
+        if not path.is_file():
+            raise NetlistError(f"{path}: missing")
+
+    module, ports, instances, aliases = parse_verilog(pathlib.Path(arguments.verilog).read_text())
+    cells = parse_cells(pathlib.Path(cells_path).read_text())
+    output = pathlib.Path(arguments.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(subcircuit(module, ports, instances, aliases, cells))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except NetlistError as error:
+        print(f"logic_spice: {error}", file=sys.stderr)
+        sys.exit(1)
