@@ -8,7 +8,7 @@ CELLS_V  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 TYP_LIB  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 export TMPDIR ?= /tmp
 
-.PHONY: all build rtl logic-power shell test sim signoff clean
+.PHONY: all build rtl logic-power shell test sim signoff reltol-check clean
 
 all: build
 	signoff sim signoff/caldac.toml top --corner tt
@@ -54,6 +54,15 @@ sim: build
 
 signoff: build
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# TOLERANCE RECORD
+# The top and spread figures again with reltol halved, for the record in doc/notes.
+reltol-check: build
+	mkdir -p build/reltol
+	sed 's/reltol=1e-5/reltol=5e-6/' benches/top.sp > build/reltol/top.sp
+	sed 's/reltol=1e-5/reltol=5e-6/' benches/spread.sp > build/reltol/spread.sp
+	signoff sim benches/reltol.toml top --corner tt
+	signoff sim benches/reltol.toml spread --corner ff_hot
 
 clean:
 	rm -rf build

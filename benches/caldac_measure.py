@@ -180,33 +180,30 @@ def rss(*terms):
 def measure_phase_readouts(wave, cells, threshold, period):
     """V(CAL) - V(VCMC) in every measure clock, as (time, cell, volts) in time order.
 
-    A measure clock starts where a cell's cal line rises with preset high and
-    lasts one clock. The hold clock at the end of a slot also has preset high
-    with the cell in CAL, but starts with preset, not with cal, so it is left
+    The measure clock is the clock before a cell's trk rises alone, with the
+    cell in CAL and preset high. PRESET raises every trk at once and is left
     out. The reading is the mean over the second half of the clock, after the
     switching edge has settled.
     """
     time = wave["time"]
-    preset = wave["preset"] > threshold
+    tracking = np.array([wave[f"trk{cell}"] > threshold for cell in range(cells)])
+    difference = wave["cal"] - wave["vcmc"]
     readouts = []
     for cell in range(cells):
-        selected = wave[f"cal{cell}"]
-        both = ((selected > threshold) & preset).astype(float)
-        starts = crossings(time, both, 0.5)
-        ends = crossings(time, both, 0.5, rising=False)
-        entries = crossings(time, selected, threshold)
-        for start in starts:
-            later = ends[ends > start]
-            if len(later) == 0:
+        for rise in crossings(time, wave[f"trk{cell}"], threshold):
+            start, stop = rise - 0.5 * period, rise - 0.05 * period
+            if start < time[0]:
                 continue
-            length = later[0] - start
-            if not 0.8 * period < length < 1.2 * period:
+            after = np.searchsorted(time, rise + 0.1 * period)
+            if after >= len(time) or np.count_nonzero(tracking[:, after]) != 1:
                 continue
-            if len(entries) == 0 or np.min(np.abs(entries - start)) > 0.2 * period:
-                continue
-            difference = wave["cal"] - wave["vcmc"]
-            volts = mean_between(time, difference, start + 0.5 * period, later[0] - 0.05 * period)
-            readouts.append((float(start), cell, volts))
+            middle = 0.5 * (start + stop)
+            if (np.interp(middle, time, wave[f"cal{cell}"]) < threshold
+                    or np.interp(middle, time, wave["preset"]) < threshold):
+                raise MeasureError(f"cell {cell} at {rise * 1e6:.3f} us: trk rose "
+                                   "without a measure clock before it")
+            volts = mean_between(time, difference, start, stop)
+            readouts.append((float(rise), cell, volts))
     return sorted(readouts)
 
 

@@ -1,6 +1,5 @@
 droop: cell 0 calibrated in CAL, then held with trk low for 50 us
 
-.param tclk={1/6.144e6}
 .param tpreset=3u
 .param twide=4u
 .param tnarrow=1.5u

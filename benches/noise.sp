@@ -10,7 +10,7 @@ cbias_ok bias_ok 0 5f   ; sequencer input
 
 * CONVERTER
 * Wired as caldac_top, except that the array's CAL port reaches CAL through vcalsense, so that
-* the current of cell 0 can be an output of .noise.
+* the deck matches the droop bench.
 xbias AVDD DVDD 0 pd_n fast bias_ok VBP VBC VCM VCMC VTRIM0 VDIVG CAL S IB_OTA IB_IV caldac_bias
 xarray AVDD DVDD 0 VBP VBC CALG S calarray DIV
 + on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16
@@ -46,11 +46,10 @@ rtie15 xarray.xcell15.held CALG 1T
 rtie16 xarray.xcell16.held CALG 1T
 
 * NOISE PROBES
-* iprobe_s gives the transimpedance from S to OUT, iprobe_cal refers the loop noise to a current
-* at CAL, and hcell turns the current of cell 0 into a voltage (1 V per A).
+* iprobe_s gives the transimpedance from S to OUT, and iprobe_cal refers the noise across R_cal to
+* a current at CAL.
 iprobe_s 0 S dc 0 ac 1
 iprobe_cal 0 CAL dc 0 ac 1
-hcell cellcurrent 0 vcalsense 1
 
 * LOGIC SOURCES
 * Every input is held through 2 kOhm. The roles are those of code 2047 in rotation with cell 0
@@ -59,12 +58,10 @@ hcell cellcurrent 0 vcalsense 1
 * as in the measure phase of a rotation slot.
 vhigh high_s 0 {dvdd}
 vlow low_s 0 0
-vpreset preset_s 0 {dvdd}
-vtrk0 trk0_s 0 0
 
 rpd_n high_s pd_n 2k
 rfast low_s fast 2k
-rpreset preset_s preset 2k
+rpreset high_s preset 2k
 rwide low_s wide 2k
 
 rcal0 high_s cal0 2k
@@ -104,7 +101,7 @@ rcal16 low_s cal16 2k
 rdiv15 high_s div15 2k
 rdiv16 low_s div16 2k
 
-rtrk0 trk0_s trk0 2k
+rtrk0 low_s trk0 2k
 rtrk1 low_s trk1 2k
 rtrk2 low_s trk2 2k
 rtrk3 low_s trk3 2k
@@ -132,10 +129,11 @@ rd6 low_s d6 2k
 rd7 low_s d7 2k
 
 .options reltol=1e-5 vntol=1n abstol=1f method=gear
-.csparam logic_high={dvdd}
 
+* The OTA with its pair active has no DC operating point in this deck (gmin, source stepping and
+* the transient operating point all fail), so both runs use the parked state of a measure phase.
 .control
-* OUTPUT NOISE, OTA PARKED
+* OUTPUT NOISE
 noise v(OUT) iprobe_s dec 50 20 20k
 setplot noise1
 wrdata noise_out.txt onoise_spectrum inoise_spectrum
@@ -143,14 +141,9 @@ setplot noise2
 let out_uvrms = onoise_total * 1e6
 echo transistor_uvrms = $&out_uvrms
 
-* LOOP NOISE AT CAL, CELL 0 TRACKING
-alter vpreset dc=0
-alter vtrk0 dc=$&logic_high
-noise v(CALG) iprobe_cal dec 20 10 10meg
+* CURRENT NOISE AT CAL FROM CELL 0, IREF AND R_CAL
+noise v(CAL,VCMC) iprobe_cal dec 20 10 1meg
 setplot noise3
 wrdata noise_cal.txt onoise_spectrum inoise_spectrum
-noise v(cellcurrent) iprobe_cal dec 20 10 10meg
-setplot noise5
-wrdata noise_track.txt onoise_spectrum inoise_spectrum
 .endc
 .end

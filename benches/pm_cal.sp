@@ -88,24 +88,27 @@ rd6 low d6 2k
 rd7 low d7 2k
 
 * HELD GATES
-* Outside the PRESET state the held gates of cells 1 to 16 have no DC path. 1 GOhm to VTRIM0
-* stands in for the charge of their last refresh, so their cells run at the nominal current.
-rkeep1 xarray.xcell1.held VTRIM0 1g
-rkeep2 xarray.xcell2.held VTRIM0 1g
-rkeep3 xarray.xcell3.held VTRIM0 1g
-rkeep4 xarray.xcell4.held VTRIM0 1g
-rkeep5 xarray.xcell5.held VTRIM0 1g
-rkeep6 xarray.xcell6.held VTRIM0 1g
-rkeep7 xarray.xcell7.held VTRIM0 1g
-rkeep8 xarray.xcell8.held VTRIM0 1g
-rkeep9 xarray.xcell9.held VTRIM0 1g
-rkeep10 xarray.xcell10.held VTRIM0 1g
-rkeep11 xarray.xcell11.held VTRIM0 1g
-rkeep12 xarray.xcell12.held VTRIM0 1g
-rkeep13 xarray.xcell13.held VTRIM0 1g
-rkeep14 xarray.xcell14.held VTRIM0 1g
-rkeep15 xarray.xcell15.held VTRIM0 1g
-rkeep16 xarray.xcell16.held VTRIM0 1g
+* Outside the PRESET state the held gates of cells 1 to 16 have no DC path. 1 MOhm to VTRIM0
+* stands in for the charge of their last refresh, so their cells run at the nominal current. It
+* is low because the operating point comes from a transient (below), in which a held gate must
+* settle within a few us. The loop never passes these nodes, but in the PRESET state the hold
+* switches close and the keepers would load the follower, so they are opened there.
+rkeep1 xarray.xcell1.held VTRIM0 1meg
+rkeep2 xarray.xcell2.held VTRIM0 1meg
+rkeep3 xarray.xcell3.held VTRIM0 1meg
+rkeep4 xarray.xcell4.held VTRIM0 1meg
+rkeep5 xarray.xcell5.held VTRIM0 1meg
+rkeep6 xarray.xcell6.held VTRIM0 1meg
+rkeep7 xarray.xcell7.held VTRIM0 1meg
+rkeep8 xarray.xcell8.held VTRIM0 1meg
+rkeep9 xarray.xcell9.held VTRIM0 1meg
+rkeep10 xarray.xcell10.held VTRIM0 1meg
+rkeep11 xarray.xcell11.held VTRIM0 1meg
+rkeep12 xarray.xcell12.held VTRIM0 1meg
+rkeep13 xarray.xcell13.held VTRIM0 1meg
+rkeep14 xarray.xcell14.held VTRIM0 1meg
+rkeep15 xarray.xcell15.held VTRIM0 1meg
+rkeep16 xarray.xcell16.held VTRIM0 1meg
 
 * CONVERTER
 xbias AVDD DVDD 0 pd_n fast bias_ok VBP VBC VCM VCMC VTRIM0 VDIVG CAL S IB_OTA IB_IV caldac_bias
@@ -120,11 +123,20 @@ xdiv AVDD DVDD 0 VDIVG DIV S d0 d1 d2 d3 d4 d5 d6 d7 caldac_div
 xota AVDD DVDD 0 pd_n preset wide IB_OTA CAL VCMC VTRIM0 DRIVE CALG caldac_calota_core
 xiv AVDD DVDD 0 pd_n IB_IV VCM S OUT caldac_iv
 
+* The held gates and a few switch nodes have no DC path outside the PRESET state, which makes the
+* operating point singular. 1 TOhm from every node to ground fixes it.
+.options rshunt=1e12
+
 * TIAN PROBE
 vprobe CALG DRIVE dc 0 ac 0
 iprobe 0 CALG dc 0 ac 0
 
 .control
+* Newton and source stepping fail with the calibration loop closed, and the default transient
+* operating point starts from a step and leaves the bias core in its false state near 40% of
+* I_B. A 5 us supply ramp reaches the true state, as the start-up does.
+optran 0 0 1 50n 20u 5u
+
 let dvdd_v = @vhigh[dc]
 let pm_worst = 360
 let found = 1
@@ -144,10 +156,13 @@ foreach mode burst rotate preset
   alter @vwide[dc] = $&wide
   alter @vslot[dc] = $&slot
   alter @vpreset[dc] = $&preset
-
-  op
-  let calg_dc = v(calg)
-  echo calg_{$mode}_v = $&calg_dc
+  let keeper = 1e6
+  if $preset = 0
+    let keeper = 1e15
+  end
+  foreach cell 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+    alter @rkeep{$cell}[resistance] = $&keeper
+  end
 
   * voltage injection
   alter @vprobe[acmag] = 1
@@ -155,6 +170,15 @@ foreach mode burst rotate preset
   ac dec 40 10 1g
   let tv = -v(drive)/v(calg)
   set vplot = $curplot
+
+  * operating point check
+  * The unit mirror of the VCM leg carries I_B, 2.5 uA in the true state and about 1 uA in the
+  * false one.
+  let unit = @n.xbias.xvcmp.nsg13_hv_pmos[ids]
+  if abs(unit - 2.5e-6) > 0.5e-6
+    echo bias core off its operating point in $mode mode
+    let found = 0
+  end
 
   * current injection
   alter @vprobe[acmag] = 0

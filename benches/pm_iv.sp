@@ -106,7 +106,11 @@ vprobe INM S dc 0 ac 0
 iprobe 0 INM dc 0 ac 0
 
 .control
-* codes 4095, 2047 and 0 put OUT near 2.52 V, 1.50 V and 0.48 V
+* Should Newton fail, the default transient operating point starts from a step and can leave
+* the bias core in its false state near 40% of I_B. A 5 us supply ramp reaches the true state,
+* as the start-up does.
+optran 0 0 1 50n 20u 5u
+
 let dvdd_v = @vhigh[dc]
 let pm_worst = 360
 let found = 1
@@ -123,9 +127,16 @@ foreach code 4095 2047 0
   alter @vupper[dc] = $&upper
   alter @vlsb[dc] = $&upper
 
+  * operating point check
+  * OUT must sit within 0.1 V of VCM + (CODE - 2047) x V_LSB.
   op
   let out_dc = v(out)
   echo out_{$code}_v = $&out_dc
+  let out_ideal = 1.5 + ($code - 2047)*2.05/4096
+  if abs(out_dc - out_ideal) > 0.1
+    echo OUT off its level at code $code
+    let found = 0
+  end
 
   * voltage injection
   alter @vprobe[acmag] = 1

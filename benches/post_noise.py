@@ -1,9 +1,3 @@
-"""Idle output noise of caldac at code 2047, as an estimate.
-
-.noise sees the transistors at OUT, but not the calibration terms, because the held gates are
-open in the operating point. This script adds the noise that calibration tracks below the
-refresh rate and the loop noise frozen at each refresh, and prints the RSS of the three.
-"""
 import math
 import os
 import pathlib
@@ -14,33 +8,21 @@ import numpy as np
 import caldac_measure as measure
 
 BAND = (20.0, 20e3)
-ON_CELLS = 8          # cells on S at code 2047
-REFRESH_HZ = 1 / 43e-6  # longest refresh interval of the rotation
+ON_CELLS = 8              # cells on S at code 2047
+REFRESH_HZ = 1 / 43e-6    # longest refresh interval of the rotation
+CROSSOVER_HZ = 1.92e6     # wide loop, which the rotation uses too; highest of the three corners
 RF_AT_HZ = 1e3
 
 
-# LOOP BANDWIDTH
-def closed_loop_bandwidth(frequency, gain):
-    """Frequency where a closed-loop gain first falls 3 dB below its low-frequency value."""
-    frequency = np.asarray(frequency, dtype=float)
-    gain = np.abs(np.asarray(gain, dtype=float))
-    if frequency.size < 2 or frequency.size != gain.size:
-        raise measure.MeasureError("the loop gain needs matching frequency and gain vectors")
-    level = gain[0] / math.sqrt(2)
-    below = np.nonzero(gain < level)[0]
-    if gain[0] <= 0 or len(below) == 0 or below[0] == 0:
-        raise measure.MeasureError("the loop gain never falls 3 dB inside the run")
-    index = below[0]
-    f0, f1 = math.log(frequency[index - 1]), math.log(frequency[index])
-    g0, g1 = gain[index - 1], gain[index]
-    return math.exp(f0 + (level - g0) * (f1 - f0) / (g1 - g0))
-
-
+# SPECTRA
 def band_density(frequency, density, low, high):
-    """Mean-square average of a noise density over low to high, in the density's unit."""
-    if not 0 < low < high:
-        raise measure.MeasureError(f"band {low} to {high} Hz is empty")
-    return measure.band_rms(frequency, density, low, high) / math.sqrt(high - low)
+    """Mean-square average of a noise density over the points from low to high."""
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"the noise run has fewer than two points between {low} and {high} Hz")
+    band = frequency[inside]
+    power = np.trapezoid(density[inside] ** 2, band)
+    return math.sqrt(float(power) / (band[-1] - band[0]))
 
 
 def value_at(frequency, values, at):
@@ -52,25 +34,22 @@ def value_at(frequency, values, at):
 
 # NOISE ESTIMATE
 def noise_terms(folder):
-    """Each term of the output noise in Vrms, from the three .noise runs of the deck."""
+    """Each term of the output noise in Vrms, from the two .noise runs of the deck."""
     folder = pathlib.Path(folder)
     out = measure.read_wrdata(folder / "noise_out.txt", ["onoise", "inoise"])
     cal = measure.read_wrdata(folder / "noise_cal.txt", ["onoise", "inoise"])
-    track = measure.read_wrdata(folder / "noise_track.txt", ["onoise", "inoise"])
 
     # transimpedance from S to OUT
     r_f = value_at(out["time"], out["onoise"] / out["inoise"], RF_AT_HZ)
 
-    # tracked by all on-cells at once
-    tracked_current = measure.band_rms(track["time"], track["onoise"], *BAND)
-    tracked = ON_CELLS * tracked_current * r_f
+    # tracked by every on-cell at once
+    # The density at CAL holds cell 0's own noise as well as IREF's and R_cal's, which
+    # overstates this term, because calibration removes a cell's own noise below the refresh rate.
+    tracked = ON_CELLS * measure.band_rms(cal["time"], cal["inoise"], *BAND) * r_f
 
     # frozen at each refresh, independent per cell
-    crossover = closed_loop_bandwidth(track["time"], track["onoise"] / track["inoise"])
-    if crossover <= REFRESH_HZ:
-        raise measure.MeasureError(f"loop bandwidth {crossover:.4g} Hz is below the refresh rate")
-    density = band_density(cal["time"], cal["inoise"], REFRESH_HZ, crossover)
-    hold = measure.frozen_hold_term(density, crossover, ON_CELLS, r_f)
+    density = band_density(cal["time"], cal["inoise"], REFRESH_HZ, CROSSOVER_HZ)
+    hold = measure.frozen_hold_term(density, CROSSOVER_HZ, ON_CELLS, r_f)
 
     transistors = measure.band_rms(out["time"], out["onoise"], *BAND)
     return {
@@ -80,7 +59,6 @@ def noise_terms(folder):
         "total": measure.rss(transistors, tracked, hold),
         "r_f": r_f,
         "density": density,
-        "crossover": crossover,
     }
 
 
@@ -97,7 +75,6 @@ def main():
     print(f"hold_uvrms = {terms['hold'] * 1e6:.4g}")
     print(f"r_f_kohm = {terms['r_f'] / 1e3:.5g}")
     print(f"cal_density_pa = {terms['density'] * 1e12:.4g}")
-    print(f"loop_bandwidth_hz = {terms['crossover']:.4g}")
     print(f"noise_uvrms = {terms['total'] * 1e6:.4g}")
     return 0
 

@@ -1,4 +1,3 @@
-"""Figures of the power-down bench: supply currents 20 us after EN falls."""
 import os
 import pathlib
 import sys

@@ -11,7 +11,8 @@ CELLS = 17
 UNIT_CURRENT = 12.5e-6
 CLOCK_PERIOD = 1 / 6.144e6
 REPLICA_CURRENT = 1e-6
-NAMES = ["rrep", "ready", "preset", "cal", "vcmc"] + [f"cal{cell}" for cell in range(CELLS)]
+NAMES = (["rrep", "ready", "preset", "cal", "vcmc"] + [f"cal{cell}" for cell in range(CELLS)]
+         + [f"trk{cell}" for cell in range(CELLS)])
 
 
 def main():

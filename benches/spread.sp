@@ -14,9 +14,12 @@ irrep 0 rrep 1u
 xrrep rrep 0 0 rppd w=1u l=38.3u b=0
 
 * SUPPLIES AND LOAD
+* The 1.5 V return has the 10 Ohm of a real reference. An ideal one stalled a
+* mismatch run at enable, when the I-V stage leaves high impedance.
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-vref ref 0 1.5
+vref ref_s 0 1.5
+rref ref_s ref 10
 rload out ref 10k
 cload out ref 50p
 
@@ -67,11 +70,11 @@ xdut avdd dvdd 0 out bias_ok pd_n fast preset wide
 * gate by about 0.1 mV in a 43 us refresh interval. abstol of 1 fA stalls the
 * supply branches at the first clock edge, so it is 10 fA.
 .options reltol=1e-5 vntol=1n abstol=1e-14 method=gear rshunt=1e12
-.save v(rrep) v(ready) v(preset) v(xdut.cal) v(xdut.vcmc) v(cal0) v(cal1) v(cal2) v(cal3) v(cal4) v(cal5) v(cal6) v(cal7) v(cal8) v(cal9) v(cal10) v(cal11) v(cal12) v(cal13) v(cal14) v(cal15) v(cal16)
+.save v(rrep) v(ready) v(preset) v(xdut.cal) v(xdut.vcmc) v(cal0) v(cal1) v(cal2) v(cal3) v(cal4) v(cal5) v(cal6) v(cal7) v(cal8) v(cal9) v(cal10) v(cal11) v(cal12) v(cal13) v(cal14) v(cal15) v(cal16) v(trk0) v(trk1) v(trk2) v(trk3) v(trk4) v(trk5) v(trk6) v(trk7) v(trk8) v(trk9) v(trk10) v(trk11) v(trk12) v(trk13) v(trk14) v(trk15) v(trk16)
 
 .control
 tran 5n 70u
 linearize
-wrdata spread_wave.txt v(rrep) v(ready) v(preset) v(xdut.cal) v(xdut.vcmc) v(cal0) v(cal1) v(cal2) v(cal3) v(cal4) v(cal5) v(cal6) v(cal7) v(cal8) v(cal9) v(cal10) v(cal11) v(cal12) v(cal13) v(cal14) v(cal15) v(cal16)
+wrdata spread_wave.txt v(rrep) v(ready) v(preset) v(xdut.cal) v(xdut.vcmc) v(cal0) v(cal1) v(cal2) v(cal3) v(cal4) v(cal5) v(cal6) v(cal7) v(cal8) v(cal9) v(cal10) v(cal11) v(cal12) v(cal13) v(cal14) v(cal15) v(cal16) v(trk0) v(trk1) v(trk2) v(trk3) v(trk4) v(trk5) v(trk6) v(trk7) v(trk8) v(trk9) v(trk10) v(trk11) v(trk12) v(trk13) v(trk14) v(trk15) v(trk16)
 .endc
 .end

@@ -8,9 +8,12 @@ caldac top bench: wake-up at code 0, then 4095, 2047, 2048 and 0
 .param ten=1u
 
 * SUPPLIES AND LOAD
+* The 1.5 V return has the 10 Ohm of a real reference. An ideal one stalled a
+* mismatch run at enable, when the I-V stage leaves high impedance.
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-vref ref 0 1.5
+vref ref_s 0 1.5
+rref ref_s ref 10
 rload out ref 10k
 cload out ref 50p
 

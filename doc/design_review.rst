@@ -83,14 +83,15 @@ case, how much it matters, what the design does about it and the run that exerci
      - Corrected in the budget. A transmission-gate hold switch is used for trim range.
      - droop bench
    * - C1
-     - In rotation the parked OTA pulls every refreshed hold node back to VTRIM0, and six
+     - In rotation the parked OTA pulls every refreshed hold node back toward VTRIM0, and six
        tracking clocks at 0.5 MHz leave 4.6% of the 3% preset error. A spread run that reads
        each cell before its first rotation refresh would not see it.
      - blocks cal_spread
-     - In rotation ``wide`` stays high for the first four tracking clocks and falls for the
-       last two. The spread bench runs the burst and two passes and judges cal_spread on the
-       second pass.
-     - spread bench (second-pass readouts)
+     - The first fix (wide loop for four tracking clocks, narrow for the last two) left a 0.14%
+       step from the OTA's mode change, so every tracking clock of a rotation slot now uses the
+       wide loop, as in the burst. The spread bench runs the burst and two passes and judges
+       cal_spread on the second pass.
+     - spread bench (second-pass readouts), top bench (drift of the code-0 level after READY)
    * - C2
      - Separate fast replicas left IOFF and IREF at the replicas' level, and after READY the
        slow filters drifted them to the core's level, moving OUT by LSBs long after wake-up.

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Write the synthesised sequencer as a SPICE subcircuit built from the kit's standard cells."""
 import argparse
 import os
 import pathlib
@@ -161,7 +160,8 @@ def subcircuit(module, ports, instances, aliases, cells):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="Write the synthesised sequencer as a SPICE subcircuit of the kit's standard cells.")
     parser.add_argument("verilog", nargs="?", default="build/logic/caldac_seq.v")
     parser.add_argument("output", nargs="?", default="build/logic/caldac_seq.spice")
     parser.add_argument("--cells", help="standard-cell SPICE (default: the kit's, under $PDK_ROOT)")

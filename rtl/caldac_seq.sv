@@ -6,7 +6,10 @@ module caldac_seq #(
     parameter int PRESET_CLOCKS = 8,
     parameter int BURST_SLOT    = 6,
     parameter int ROTATE_SLOT   = 8,
-    parameter int WIDE_PHASES   = 5,           // rotation phases with the wide loop
+    // Every rotation phase uses the wide loop. Switching the OTA to its narrow
+    // mode two clocks before the hold left a 0.14% step in the trim that two
+    // clocks at 0.5 MHz cannot settle.
+    parameter int WIDE_PHASES   = 8,
     parameter logic [14:0] LFSR_SEED = 15'h5A3C  // bit 14 set, so the first pass runs backwards
 ) (
     input  logic              clk,

@@ -212,29 +212,52 @@ def test_rss():
 
 
 # MEASURE-PHASE READOUTS
-def _slot_wave(errors, period=1.0, slot=4, step=0.01):
-    """Cells enter CAL one after another; a slot is measure, tracking, hold."""
+def _slot_wave(errors, order, period=1.0, slot=4, step=0.01):
+    """Cells enter CAL in the given order, after a preset that raises every trk.
+
+    A slot is a measure clock, two tracking clocks and a hold clock.
+    """
     count = len(errors)
-    time = np.arange(0, period * slot * (count + 1), step)
+    time = np.arange(0, period * slot * (len(order) + 2), step)
     wave = {"time": time, "preset": np.zeros_like(time), "vcmc": np.full_like(time, 1.5)}
     wave["cal"] = np.full_like(time, 1.5)
-    for cell, error in enumerate(errors):
-        start = (cell + 0.5) * slot * period
+    for cell in range(count):
+        wave[f"cal{cell}"] = np.zeros_like(time)
+        wave[f"trk{cell}"] = ((time >= 0.5 * period) & (time < 2.5 * period)).astype(float)
+    wave["preset"][time < 2.5 * period] = 1
+    for index, cell in enumerate(order):
+        start = (index + 1) * slot * period
         inside = (time >= start) & (time < start + slot * period)
-        wave[f"cal{cell}"] = inside.astype(float)
+        wave[f"cal{cell}"][inside] = 1
         measure_clock = (time >= start) & (time < start + period)
+        tracking = (time >= start + period) & (time < start + (slot - 1) * period)
         hold_clock = (time >= start + (slot - 1) * period) & (time < start + slot * period)
+        wave[f"trk{cell}"][tracking] = 1
         wave["preset"][measure_clock | hold_clock] = 1
-        wave["cal"][measure_clock] = 1.5 + error
-        wave["cal"][hold_clock] = 1.5 - 10 * error
+        wave["cal"][measure_clock] = 1.5 + errors[cell]
+        wave["cal"][hold_clock] = 1.5 - 10 * errors[cell]
     return wave
 
 
 def test_readouts_take_the_measure_clock_only():
     errors = [1e-3, -2e-3, 0.5e-3]
-    readouts = measure.measure_phase_readouts(_slot_wave(errors), 3, 0.5, 1.0)
+    readouts = measure.measure_phase_readouts(_slot_wave(errors, [0, 1, 2]), 3, 0.5, 1.0)
     assert [cell for _, cell, _ in readouts] == [0, 1, 2]
     assert [volts for _, _, volts in readouts] == pytest.approx(errors, rel=1e-3)
+
+
+def test_readouts_of_a_cell_in_two_slots_in_a_row():
+    errors = [1e-3, -2e-3]
+    readouts = measure.measure_phase_readouts(_slot_wave(errors, [0, 1, 1, 0]), 2, 0.5, 1.0)
+    assert [cell for _, cell, _ in readouts] == [0, 1, 1, 0]
+    assert readouts[2][2] == pytest.approx(-2e-3, rel=1e-3)
+
+
+def test_readouts_without_a_measure_clock_fail():
+    wave = _slot_wave([1e-3, 2e-3], [0, 1])
+    wave["preset"][:] = 0
+    with pytest.raises(measure.MeasureError, match="without a measure clock"):
+        measure.measure_phase_readouts(wave, 2, 0.5, 1.0)
 
 
 def test_pass_readouts_need_every_cell_once():

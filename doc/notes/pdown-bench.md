@@ -1,0 +1,45 @@
+# Power-down current bench
+
+The power-down row is judged by `benches/pdown.sp` on the whole converter. EN rises at 1 us with
+CODE 0 and falls at 9 us, so the sequencer has left OFF, passed START and PRESET and is in the burst
+when it is told to stop. CLK keeps running at 6.144 MHz through 50 Ohm and LOAD keeps pulsing once
+every 16 clocks. The supply currents are averaged over three clock periods that end 20 us after the
+EN edge, and `benches/post_pdown.py` prints them.
+
+## Logic share
+
+The co-simulated sequencer (`benches/seq_shell.spice`) drives the converter exactly as in the top
+bench, but it draws no supply current. The synthesised sequencer is therefore instantiated beside
+it, built from the kit's standard-cell SPICE and fed from its own DVDD source (`vdlogic`). It takes
+the same pins and the converter's bias_ok, so it follows the same sequence and is gated by its own
+root clock gate when EN falls. Its outputs are left open because they are static low in
+power-down. `pd_n` of both sequencers is checked to rise after EN and fall after it, so a logic that
+never woke up cannot pass.
+
+`flow/logic_spice.py` turns the Yosys gate netlist into `build/logic/caldac_seq.spice`. It copies
+the cells used from the kit's netlist, keeps the module's port order with buses MSB first
+(`code[11]` becomes `code11`), adds `VDD VSS` at the end and joins ports that synthesis merged
+(`cell_div[16]` and `cell_cal[15]`) through 1 mOhm. It is built by:
+
+```
+python3 flow/logic_spice.py build/logic/caldac_seq.v build/logic/caldac_seq.spice \
+    --cells $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+```
+
+## Figures
+
+| figure | meaning |
+|---|---|
+| pd_avdd_ua | current drawn from AVDD |
+| pd_dvdd_ua | current drawn from DVDD, converter and logic |
+| pd_analog_ua | converter share, AVDD and DVDD |
+| pd_logic_ua | standard-cell sequencer share |
+| pd_ua | total of both supplies, held to 5 uA at 85 C |
+
+## Simulation cost
+
+The 411 cells add about 5300 PSP transistors to the 800 of the converter, and they dominate the
+CPU time. A first scratch run of the cell netlist alone with a 2 ns print step made under 1 us of
+progress a minute, because ngspice limits its internal step to the print step and each step cost
+more than 0.1 s. The bench therefore uses a 20 ns step limit, the KLU solver and default
+tolerances. A microampere figure does not need the tight tolerances of the linearity benches.
