@@ -79,9 +79,8 @@ xlogic clk rst_n en load code11 code10 code9 code8 code7 code6 code5 code4 code3
 * operating point is singular without rshunt.
 * The row needs microamperes, not the tenths of a millivolt of the linearity
 * benches, so default tolerances and a 20 ns step limit keep the 5000 cell
-* transistors affordable. xtrtol keeps ngspice from cutting the truncation
-* tolerance to 1 for the bridges of the co-simulated sequencer.
-.options method=gear rshunt=1e12 klu xtrtol=7
+* transistors affordable.
+.options method=gear rshunt=1e12 klu
 .save v(en) v(pd_n) v(logic_pd_n) i(vavdd) i(vdvdd) i(vdlogic)
 
 .control

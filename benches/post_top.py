@@ -43,8 +43,16 @@ def main():
     levels = {code: level for code, _, _, level in segments[1:]}
 
     # WAKE-UP
-    wake = measure.wake_time(time, out, enable[0], ready[0], segments[1][1],
-                             levels[0], 0.5 * I_LSB * R_F, CLOCK_PERIOD)
+    # An output that has not settled by the end of the first code-0 segment
+    # gives no wake figure, so the wake rows fail, and the offset is printed.
+    band = 0.5 * I_LSB * R_F
+    try:
+        wake = measure.wake_time(time, out, enable[0], ready[0], segments[1][1],
+                                 levels[0], band, CLOCK_PERIOD)
+    except measure.MeasureError as error:
+        print(f"post_top: no wake figure: {error}", file=sys.stderr)
+        wake = None
+    last_period = measure.mean_between(time, out, segments[1][1] - CLOCK_PERIOD, segments[1][1])
 
     # LINEARITY AND SWING
     line = measure.linearity(levels)
@@ -55,7 +63,9 @@ def main():
     logic = logic_power_mw()
 
     print(f"ready_us = {(ready[0] - enable[0]) * 1e6:.4f}")
-    print(f"wake_us = {wake * 1e6:.4f}")
+    if wake is not None:
+        print(f"wake_us = {wake * 1e6:.4f}")
+    print(f"wake_offset_lsb = {(last_period - levels[0]) / (I_LSB * R_F):.4f}")
     for code in (0, 2047, 2048, 4095):
         print(f"level_{code}_v = {levels[code]:.7f}")
     print(f"inl_2047_lsb = {line['inl_2047']:.4f}")

@@ -23,9 +23,9 @@ gain back. DC loop gain rose from 64 dB to 80 dB at tt.
 The figures come from the schematic, benches/pm_cal.sp, with the cell path built from kit devices
 and bench sources for the bias lines.
 
-## Open at ss_cold and ff_hot
+## Stand-in cell at ss_cold and ff_hot
 
-The burst mode still fails at both extremes. At ss_cold the hold switch (pMOS 4/0.45 um, gate at
+With the stand-in cell the burst mode failed at both extremes. At ss_cold the hold switch (pMOS 4/0.45 um, gate at
 VSS) sees only about 1.4 V of gate drive at CALG, and its pole with C_HOLD costs about 15 deg.
 Widening it tenfold in the bench alone lifts the burst margin to 55 deg at 2.1 MHz. The crossover
 also spreads from 1.32 MHz (ff_hot) to 1.92 MHz (ss_cold), because gm1, gm_trim and R_cal all rise
@@ -36,3 +36,11 @@ resistor corner, narrowed the spread to 1.50 to 1.83 MHz but did not rescue ss_c
 dropped the preset margin to 44 deg with the smaller Miller capacitors. It was not kept. The
 remaining options are a wider hold switch or more gate drive on it, and a crossover that tracks
 the corner.
+
+## With the real array
+
+The pm_cal bench was later rebuilt around the real blocks (see pm-loops.md). The array's hold
+switch is a transmission gate with a much lower on-resistance than the stand-in's pMOS, and the
+burst margin there is 72.8 deg at tt, 68.4 deg at ss_cold and 76.5 deg at ff_hot, with the
+crossover from 1.49 MHz (ff_hot) to 2.16 MHz (ss_cold). The failure above came from the stand-in
+and does not occur in the converter.

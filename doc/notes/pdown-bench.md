@@ -43,3 +43,8 @@ CPU time. A first scratch run of the cell netlist alone with a 2 ns print step m
 progress a minute, because ngspice limits its internal step to the print step and each step cost
 more than 0.1 s. The bench therefore uses a 20 ns step limit, the KLU solver and default
 tolerances. A microampere figure does not need the tight tolerances of the linearity benches.
+
+Even so, the first run under `signoff sim` at tt and 85 C used its whole 30 minutes (29 CPU minutes)
+without reaching the end of the transient. A second run set `xtrtol=7`, so that ngspice would not cut
+the truncation tolerance to 1 for the sequencer's bridges. It ran about twice as fast but stopped with
+"timestep too small" at 4.23 us, during the wake-up sequence, so the option was taken out again.
