@@ -8,12 +8,12 @@ CELLS_V  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 TYP_LIB  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 export TMPDIR ?= /tmp
 
-.PHONY: all build rtl logic-power shell test sim signoff reltol-check clean
+.PHONY: all build rtl logic-power logic-spice shell test sim signoff reltol-check clean
 
 all: build
 	signoff sim signoff/caldac.toml top --corner tt
 
-build: rtl logic-power shell
+build: rtl logic-power logic-spice shell
 
 # SEQUENCER FOR CO-SIMULATION
 rtl: build/rtl/caldac_seq.vvp
@@ -38,6 +38,12 @@ build/logic/activity.vcd: tb/activity_tb.sv build/logic/caldac_seq.v
 
 build/logic/power.txt: flow/power.tcl build/logic/caldac_seq.v build/logic/activity.vcd
 	sta -no_init -exit flow/power.tcl > build/logic/power.log 2>&1 || (cat build/logic/power.log; false)
+
+# SEQUENCER FROM THE KIT'S CELL NETLISTS
+logic-spice: build/logic/caldac_seq.spice
+
+build/logic/caldac_seq.spice: flow/logic_spice.py build/logic/caldac_seq.v
+	$(PYTHON) flow/logic_spice.py build/logic/caldac_seq.v $@
 
 # BENCH SHELL
 shell: benches/seq_shell.spice

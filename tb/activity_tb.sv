@@ -37,7 +37,7 @@ module activity_tb;
 
     // CODE SCHEDULE
     initial begin
-        #(9.5 * LOAD_NS)  code = 12'd4095;
+        #(17.5 * LOAD_NS) code = 12'd4095;
         #(2 * LOAD_NS)    code = 12'd2047;
         #(2 * LOAD_NS)    code = 12'd2048;
         #(2 * LOAD_NS)    code = 12'd0;
