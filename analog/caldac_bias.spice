@@ -106,9 +106,21 @@ xdivs VDIVG ngate VSS VSS sg13_hv_nmos w=1.25u l=4u        ; 32 x 48.83 nA
 xdivoff VDIVG off_h VSS VSS sg13_hv_nmos w=1u l=0.45u      ; divider gate low in power-down
 
 * VCM
-xvcmp VCM pgate AVDD AVDD sg13_hv_pmos w=4u l=4u           ; unit mirror
-xvcmr VCM VSS VSS rppd w=0.5u l=1163u b=0                  ; 600 kOhm
-xvcmc VCM VSS cap_cmim w=10u l=10u                         ; 0.15 pF, settles within bias_ok's delay
+* Buffered like VCMC. The I-V input pair kicked the bare 600 kOhm leg by 10 mV at every
+* full-scale step, and it took 1.5 us to recover, which showed as INL at mid-scale.
+xvcmp vcm_ref pgate AVDD AVDD sg13_hv_pmos w=4u l=4u       ; unit mirror
+xvcmr vcm_ref VSS VSS rppd w=0.5u l=1163u b=0              ; 600 kOhm
+xvcmc vcm_ref VSS cap_cmim w=10u l=10u                     ; 0.15 pF, settles within bias_ok's delay
+xcmt cm_tail ngate VSS VSS sg13_hv_nmos w=2u l=4u          ; 2.5 uA, as the VCMC buffer
+xcma cm_mirror vcm_ref cm_tail VSS sg13_hv_nmos w=4u l=1u  ; as xbufa
+xcmb cm_out VCM cm_tail VSS sg13_hv_nmos w=4u l=1u         ; as xbufb
+xcmma cm_mirror cm_mirror AVDD AVDD sg13_hv_pmos w=2u l=2u ; as xbufma
+xcmmb cm_out cm_mirror AVDD AVDD sg13_hv_pmos w=2u l=2u    ; as xbufmb
+xcmc cm_out VSS cap_cmim w=26u l=26u                       ; 1 pF dominant pole
+xcmf AVDD cm_out VCM VSS sg13_hv_nmos w=8u l=1u            ; follower
+xcms VCM ngate VSS VSS sg13_hv_nmos w=2u l=4u              ; 2.5 uA
+xcml VCM VSS cap_cmim w=18u l=18u                          ; 0.5 pF, output pole well above the loop
+xcmoff cm_out off_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u    ; follower off in power-down
 
 * VCMC
 xvcrp vcmc_ref pgate AVDD AVDD sg13_hv_pmos w=4u l=4u      ; unit mirror

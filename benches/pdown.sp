@@ -78,8 +78,8 @@ xlogic clk rst_n en load code11 code10 code9 code8 code7 code6 code5 code4 code3
 * The held trim gates have no DC path while their switches are open, so the
 * operating point is singular without rshunt.
 * The row needs microamperes, not the tenths of a millivolt of the linearity
-* benches, so default tolerances and a 20 ns step limit keep the 5000 cell
-* transistors affordable.
+* benches, so default tolerances and a 20 ns step limit hold down the cost of
+* the 5000 cell transistors.
 .options method=gear rshunt=1e12 klu
 .save v(en) v(pd_n) v(logic_pd_n) i(vavdd) i(vdvdd) i(vdlogic)
 

@@ -8,7 +8,7 @@ import caldac_measure as measure
 
 CLOCK_PERIOD = 1 / 6.144e6
 DELAY = 20e-6
-PERIODS = 3
+PERIODS = 16  # one LOAD period, because LOAD keeps pulsing in power-down
 NAMES = ["en", "pd_n", "logic_pd_n", "i_avdd", "i_dvdd", "i_logic"]
 
 

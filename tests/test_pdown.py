@@ -44,7 +44,7 @@ def write_wave(path, wave):
 
 def test_shares_known_answer():
     current = post_pdown.shares(pdown_wave())
-    window = 3 * PERIOD
+    window = post_pdown.PERIODS * PERIOD
     logic = 0.6e-6 + 1e-6 * (window / 2) / 1e-6 + 0.4e-6
     assert current["avdd"] == pytest.approx(1.5e-6, rel=1e-3)
     assert current["analog"] == pytest.approx(1.75e-6, rel=1e-3)
@@ -53,9 +53,13 @@ def test_shares_known_answer():
     assert current["total"] == pytest.approx(1.75e-6 + logic, rel=2e-3)
 
 
+def test_window_spans_one_load_period():
+    assert post_pdown.PERIODS * PERIOD == pytest.approx(2.604e-6, rel=1e-3)
+
+
 def test_window_follows_the_falling_edge():
     early = post_pdown.shares(pdown_wave(en_fall=8.8e-6))
-    assert early["logic"] == pytest.approx(0.6e-6 + 0.2e-6 + 0.244e-6 + 0.4e-6, rel=5e-3)
+    assert early["logic"] == pytest.approx(0.6e-6 + 0.2e-6 + 8 * PERIOD + 0.4e-6, rel=5e-3)
 
 
 def test_enable_that_never_falls_fails():
