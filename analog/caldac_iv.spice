@@ -48,9 +48,9 @@ xgpoff gp on AVDD AVDD sg13_hv_pmos w=2u l=0.5u  ; output pMOS off in power-down
 xgnoff gn off VSS VSS sg13_hv_nmos w=2u l=0.5u  ; output nMOS off in power-down
 
 * COMPENSATION
-xccn OUT ccn cap_cmim w=44.7u l=44.7u  ; 3 pF Miller to the nMOS gate
+xccn OUT ccn cap_cmim w=54.8u l=54.8u  ; 4.5 pF Miller to the nMOS gate
 xrzn ccn gn VSS rppd w=1u l=16u b=0  ; 4 kOhm nulling resistor
-xccp OUT ccp cap_cmim w=44.7u l=44.7u  ; 3 pF Miller to the pMOS gate
+xccp OUT ccp cap_cmim w=54.8u l=54.8u  ; 4.5 pF Miller to the pMOS gate
 xrzp ccp gp VSS rppd w=1u l=16u b=0  ; as xrzn
 
 * FEEDBACK
