@@ -64,15 +64,17 @@ there because the whole-converter operating point fails at the bias core. Every 
 | bias_start | at most 5 us | all | tt 1.78, ss_cold 1.89, ff_hot no figure | open | schematic | A |
 | noise (estimate) | at most 60 uVrms | all | tt 538, ss_cold 518, ff_hot no value | missed | schematic | A |
 | power_active | at most 3.0 mW | tt | 2.05 mW (logic 0.041 mW from OpenSTA) | met | schematic | A |
-| power_down | at most 5 uA | all, 85 C | no value: the bench stops at its 30-minute limit | open | schematic | B |
+| power_down | at most 5 uA | all, 85 C | no value: tt stops at 2.1 us with timestep too small, ss_cold and ff_hot need more than 30 minutes (0.67 uA at tt with the earlier bias, see below) | open | schematic | C |
 | sndr | at least 68 dB | all | model not built | open | | |
 | sfdr (stretch) | at least 80 dB | all | model not built | open | | |
 | model_agree | at most 0.5 LSB | all | model not built | open | | |
 | logic_bench, logic_reset | 0 | tt | logic bench not built | open | | |
 | flow_violations, flow_setup, flow_hold | 0 | tt | flow not built | open | | |
 
-Outside signoff, the power-down deck of run B ran to completion in plain ngspice at tt and 85 C
-and gave 0.67 uA (0.017 uA converter, 0.658 uA sequencer cells), in 2980 s of CPU time. The
+Outside signoff, the power-down deck of run B (before VCM was buffered) ran to completion in
+plain ngspice at tt and 85 C and gave 0.67 uA (0.017 uA converter, 0.658 uA sequencer cells), in
+2980 s of CPU time. Run C is the whole `.ci/run` of the final commit; at the time of writing its
+power-down runs had reached the state given in the table. The
 planted fault (I-V Miller capacitors left out) is caught by pm_iv at every corner in run B.
 
 ## Blocks
@@ -122,7 +124,7 @@ below are the wall times of the runs in run B, where eight runs shared the eight
 |---|---|---|
 | top | 67.7 us transient | 2288 |
 | spread (one sample, ss_cold) | 70 us transient | 2279 to 2330 |
-| pdown | 29.2 us transient with 5300 cell transistors | over 1800 (time-out); 2980 outside signoff |
+| pdown | 29.2 us transient with 5300 cell transistors | 2980 (plain ngspice, before VCM was buffered) |
 | noise | two .noise runs | 45 |
 | pm_iv | six AC runs | 112 |
 | pm_cal | six AC runs | 194 |
