@@ -64,7 +64,7 @@ there because the whole-converter operating point fails at the bias core. Every 
 | bias_start | at most 5 us | all | tt 1.78, ss_cold 1.89, ff_hot no figure | open | schematic | A |
 | noise (estimate) | at most 60 uVrms | all | tt 538, ss_cold 518, ff_hot no value | missed | schematic | A |
 | power_active | at most 3.0 mW | tt | 2.05 mW (logic 0.041 mW from OpenSTA) | met | schematic | A |
-| power_down | at most 5 uA | all, 85 C | no value: tt stops at 2.1 us with timestep too small, ss_cold and ff_hot need more than 30 minutes (0.67 uA at tt with the earlier bias, see below) | open | schematic | C |
+| power_down | at most 5 uA | all, 85 C | no value: tt and ss_cold stop at 2.1 us and 3.3 us with timestep too small (0.67 uA at tt with the earlier bias, see below) | open | schematic | C |
 | sndr | at least 68 dB | all | model not built | open | | |
 | sfdr (stretch) | at least 80 dB | all | model not built | open | | |
 | model_agree | at most 0.5 LSB | all | model not built | open | | |
