@@ -65,8 +65,8 @@ signoff: build
 # The top and spread figures again with reltol halved, for the record in doc/notes.
 reltol-check: build
 	mkdir -p build/reltol
-	sed 's/reltol=1e-5/reltol=5e-6/' benches/top.sp > build/reltol/top.sp
-	sed 's/reltol=1e-5/reltol=5e-6/' benches/spread.sp > build/reltol/spread.sp
+	sed 's/reltol=1e-4/reltol=5e-5/' benches/top.sp > build/reltol/top.sp
+	sed 's/reltol=1e-4/reltol=5e-5/' benches/spread.sp > build/reltol/spread.sp
 	signoff sim benches/reltol.toml top --corner tt
 	signoff sim benches/reltol.toml spread --corner ff_hot
 

@@ -1,4 +1,3 @@
-"""Measurements shared by the caldac bench scripts."""
 import math
 import pathlib
 
@@ -177,34 +176,49 @@ def rss(*terms):
     return math.sqrt(sum(term * term for term in terms))
 
 
-def measure_phase_readouts(wave, cells, threshold, period):
-    """V(CAL) - V(VCMC) in every measure clock, as (time, cell, volts) in time order.
+def _slot_readouts(wave, cells, threshold, period, measure_clock):
+    """V(CAL) - V(VCMC) in the clock next to every lone trk pulse, as (time, cell, volts).
 
-    The measure clock is the clock before a cell's trk rises alone, with the
-    cell in CAL and preset high. PRESET raises every trk at once and is left
-    out. The reading is the mean over the second half of the clock, after the
+    measure_clock picks the clock before trk rises; otherwise the clock after
+    it falls. A pulse that other cells' trk share (PRESET) is left out. The
+    reading is the mean over the second half of the clock, after the
     switching edge has settled.
     """
     time = wave["time"]
     tracking = np.array([wave[f"trk{cell}"] > threshold for cell in range(cells)])
     difference = wave["cal"] - wave["vcmc"]
+    phase = "trk rose without a measure clock before it" if measure_clock else \
+        "trk fell without a hold clock after it"
     readouts = []
     for cell in range(cells):
-        for rise in crossings(time, wave[f"trk{cell}"], threshold):
-            start, stop = rise - 0.5 * period, rise - 0.05 * period
-            if start < time[0]:
+        for edge in crossings(time, wave[f"trk{cell}"], threshold, rising=measure_clock):
+            if measure_clock:
+                start, stop, inside = edge - 0.5 * period, edge - 0.05 * period, edge + 0.1 * period
+            else:
+                start, stop, inside = edge + 0.5 * period, edge + 0.95 * period, edge - 0.1 * period
+            if start < time[0] or stop > time[-1]:
                 continue
-            after = np.searchsorted(time, rise + 0.1 * period)
-            if after >= len(time) or np.count_nonzero(tracking[:, after]) != 1:
+            index = np.searchsorted(time, inside)
+            if index >= len(time) or np.count_nonzero(tracking[:, index]) != 1:
                 continue
             middle = 0.5 * (start + stop)
             if (np.interp(middle, time, wave[f"cal{cell}"]) < threshold
                     or np.interp(middle, time, wave["preset"]) < threshold):
-                raise MeasureError(f"cell {cell} at {rise * 1e6:.3f} us: trk rose "
-                                   "without a measure clock before it")
-            volts = mean_between(time, difference, start, stop)
-            readouts.append((float(rise), cell, volts))
+                raise MeasureError(f"cell {cell} at {edge * 1e6:.3f} us: {phase}")
+            readouts.append((float(edge), cell, mean_between(time, difference, start, stop)))
     return sorted(readouts)
+
+
+def measure_phase_readouts(wave, cells, threshold, period):
+    """Readouts of every measure clock: the cell in CAL and preset high, before
+    its trk rises, so each reads the trim that the cell brought into the slot."""
+    return _slot_readouts(wave, cells, threshold, period, measure_clock=True)
+
+
+def hold_phase_readouts(wave, cells, threshold, period):
+    """Readouts of every hold clock: the cell still in CAL and preset high,
+    after its trk falls, so each reads the trim just held."""
+    return _slot_readouts(wave, cells, threshold, period, measure_clock=False)
 
 
 def pass_readouts(readouts, first, cells):

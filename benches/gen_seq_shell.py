@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Write benches/seq_shell.spice, the co-simulated sequencer with its pin bridges."""
 import pathlib
 import sys
 

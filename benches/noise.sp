@@ -134,16 +134,23 @@ rd7 low_s d7 2k
 * the transient operating point all fail), so both runs use the parked state of a measure phase.
 .control
 * OUTPUT NOISE
-noise v(OUT) iprobe_s dec 50 20 20k
+* The last argument makes ngspice list every device's share of the total.
+noise v(OUT) iprobe_s dec 20 20 20k 1
 setplot noise1
 wrdata noise_out.txt onoise_spectrum inoise_spectrum
 setplot noise2
 let out_uvrms = onoise_total * 1e6
 echo transistor_uvrms = $&out_uvrms
+print all > noise_devices.txt
+
+* VCM NODE
+noise v(VCM) iprobe_s dec 20 20 20k
+setplot noise3
+wrdata noise_vcm.txt onoise_spectrum inoise_spectrum
 
 * CURRENT NOISE AT CAL FROM CELL 0, IREF AND R_CAL
 noise v(CAL,VCMC) iprobe_cal dec 20 10 1meg
-setplot noise3
+setplot noise5
 wrdata noise_cal.txt onoise_spectrum inoise_spectrum
 .endc
 .end

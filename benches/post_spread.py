@@ -1,4 +1,3 @@
-"""Cell spread before and after calibration, from the CAL readouts of the spread bench."""
 import os
 import pathlib
 import sys
@@ -23,25 +22,23 @@ def main():
     r_cal = float(np.mean(wave["rrep"])) / REPLICA_CURRENT
 
     # READOUTS
+    # The burst's measure clocks read each cell with its trim still at VTRIM0,
+    # and the rotation's hold clocks read each trim just held.
     ready = measure.crossings(wave["time"], wave["ready"], threshold)
     if len(ready) == 0:
         raise measure.MeasureError("READY never rose")
-    readouts = measure.measure_phase_readouts(wave, CELLS, threshold, CLOCK_PERIOD)
-    burst = [item for item in readouts if item[0] < ready[0]]
-    rotation = [item for item in readouts if item[0] >= ready[0]]
-
-    # BURST, FIRST AND SECOND PASS
+    measured = measure.measure_phase_readouts(wave, CELLS, threshold, CLOCK_PERIOD)
+    held = measure.hold_phase_readouts(wave, CELLS, threshold, CLOCK_PERIOD)
+    burst = [item for item in measured if item[0] < ready[0]]
+    rotation = [item for item in held if item[0] >= ready[0]]
     uncal = measure.pass_readouts(burst, 0, CELLS)
-    first_pass = measure.pass_readouts(rotation, 0, CELLS)
-    second_pass = measure.pass_readouts(rotation, CELLS, CELLS)
+    calibrated = measure.pass_readouts(rotation, 0, CELLS)
 
     print(f"r_cal_ohm = {r_cal:.2f}")
     print(f"uncal_spread_pct = {measure.spread_pct(uncal, r_cal, UNIT_CURRENT):.5f}")
-    print(f"pass1_spread_pct = {measure.spread_pct(first_pass, r_cal, UNIT_CURRENT):.5f}")
-    print(f"cal_spread_pct = {measure.spread_pct(second_pass, r_cal, UNIT_CURRENT):.5f}")
-    worst = float(np.max(np.abs(np.array(second_pass) - np.mean(second_pass))))
+    print(f"cal_spread_pct = {measure.spread_pct(calibrated, r_cal, UNIT_CURRENT):.5f}")
+    worst = float(np.max(np.abs(np.array(calibrated) - np.mean(calibrated))))
     print(f"cal_worst_cell_pct = {worst / r_cal / UNIT_CURRENT * 100:.5f}")
-
 
 if __name__ == "__main__":
     try:

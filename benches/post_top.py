@@ -1,4 +1,3 @@
-"""Figures of the top bench: wake-up, linearity, swing and active power."""
 import os
 import pathlib
 import sys

@@ -1,4 +1,4 @@
-caldac spread bench: burst and two rotation passes at code 2047, CAL read in every slot
+caldac spread bench: burst and one rotation pass at code 2047, CAL read in every slot
 
 .include analog/caldac_top.spice
 .include benches/seq_shell.spice
@@ -67,13 +67,13 @@ xdut avdd dvdd 0 out bias_ok pd_n fast preset wide
 
 * The held trim gates have no DC path while their switches are open, so the
 * operating point is singular without rshunt. 1 TOhm to ground moves a held
-* gate by about 0.1 mV in a 43 us refresh interval. abstol of 1 fA stalls the
-* supply branches at the first clock edge, so it is 10 fA.
-.options reltol=1e-5 vntol=1n abstol=1e-14 method=gear rshunt=1e12
+* gate by about 0.1 mV in a 43 us refresh interval. reltol was chosen from a
+* run with it halved (doc/notes/bench-tolerances.md).
+.options reltol=1e-4 method=gear rshunt=1e12 klu
 .save v(rrep) v(ready) v(preset) v(xdut.cal) v(xdut.vcmc) v(cal0) v(cal1) v(cal2) v(cal3) v(cal4) v(cal5) v(cal6) v(cal7) v(cal8) v(cal9) v(cal10) v(cal11) v(cal12) v(cal13) v(cal14) v(cal15) v(cal16) v(trk0) v(trk1) v(trk2) v(trk3) v(trk4) v(trk5) v(trk6) v(trk7) v(trk8) v(trk9) v(trk10) v(trk11) v(trk12) v(trk13) v(trk14) v(trk15) v(trk16)
 
 .control
-tran 5n 70u
+tran 20n 47u
 linearize
 wrdata spread_wave.txt v(rrep) v(ready) v(preset) v(xdut.cal) v(xdut.vcmc) v(cal0) v(cal1) v(cal2) v(cal3) v(cal4) v(cal5) v(cal6) v(cal7) v(cal8) v(cal9) v(cal10) v(cal11) v(cal12) v(cal13) v(cal14) v(cal15) v(cal16) v(trk0) v(trk1) v(trk2) v(trk3) v(trk4) v(trk5) v(trk6) v(trk7) v(trk8) v(trk9) v(trk10) v(trk11) v(trk12) v(trk13) v(trk14) v(trk15) v(trk16)
 .endc

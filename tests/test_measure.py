@@ -260,6 +260,26 @@ def test_readouts_without_a_measure_clock_fail():
         measure.measure_phase_readouts(wave, 2, 0.5, 1.0)
 
 
+def test_hold_readouts_take_the_hold_clock_only():
+    errors = [1e-3, -2e-3, 0.5e-3]
+    readouts = measure.hold_phase_readouts(_slot_wave(errors, [2, 0, 1]), 3, 0.5, 1.0)
+    assert [cell for _, cell, _ in readouts] == [2, 0, 1]
+    assert [volts for _, _, volts in readouts] == pytest.approx(
+        [-10 * errors[2], -10 * errors[0], -10 * errors[1]], rel=1e-3)
+
+
+def test_hold_readouts_leave_out_the_preset():
+    readouts = measure.hold_phase_readouts(_slot_wave([1e-3, 2e-3], [1]), 2, 0.5, 1.0)
+    assert [cell for _, cell, _ in readouts] == [1]
+
+
+def test_hold_readouts_without_a_hold_clock_fail():
+    wave = _slot_wave([1e-3, 2e-3], [0, 1])
+    wave["cal0"][:] = 0
+    with pytest.raises(measure.MeasureError, match="without a hold clock"):
+        measure.hold_phase_readouts(wave, 2, 0.5, 1.0)
+
+
 def test_pass_readouts_need_every_cell_once():
     readouts = [(0.0, 0, 1.0), (1.0, 1, 2.0), (2.0, 1, 3.0)]
     with pytest.raises(measure.MeasureError, match="one readout of each"):

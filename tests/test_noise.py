@@ -16,6 +16,11 @@ CASES = pathlib.Path(__file__).resolve().parent / "cases"
 def _run_folder(tmp_path):
     shutil.copy(CASES / "noise_out_white.txt", tmp_path / "noise_out.txt")
     shutil.copy(CASES / "noise_cal_white.txt", tmp_path / "noise_cal.txt")
+    shutil.copy(CASES / "noise_devices.txt", tmp_path / "noise_devices.txt")
+    # VCM white at 20 nV/rtHz on the output run's frequencies
+    frequency = np.loadtxt(CASES / "noise_out_white.txt")[:, 0]
+    density = np.full_like(frequency, 2e-8)
+    np.savetxt(tmp_path / "noise_vcm.txt", np.column_stack([frequency, density, frequency, density]))
     return tmp_path
 
 
@@ -64,6 +69,45 @@ def test_noise_terms_of_white_spectra(tmp_path):
     assert terms["hold"] == pytest.approx(hold, rel=1e-6)
     assert terms["total"] == pytest.approx(
         math.sqrt(terms["transistors"] ** 2 + terms["tracked"] ** 2 + hold ** 2), rel=1e-9)
+    # VCM at 20 nV/rtHz over the band, and the rest of the bias's 5 uV
+    assert terms["vcm"] == pytest.approx(2e-8 * math.sqrt(band), rel=1e-6)
+    assert terms["lines"] == pytest.approx(math.sqrt(25e-12 - terms["vcm"] ** 2), rel=1e-6)
+
+
+# DEVICE CONTRIBUTIONS
+def test_device_contributions_leave_out_the_parts():
+    devices = post_noise.device_contributions(CASES / "noise_devices.txt")
+    assert sorted(devices) == ["n.xarray.xcell0.xmain.nsg13_hv_pmos", "n.xbias.xcore.nsg13_hv_pmos",
+                               "n.xbias.xline.nr1", "n.xiv.xcore.xrf.nr1", "rload"]
+    assert devices["n.xbias.xline.nr1"] == pytest.approx(4e-6)
+
+
+def test_block_terms_add_in_power():
+    blocks = post_noise.block_terms(post_noise.device_contributions(CASES / "noise_devices.txt"))
+    assert blocks["xbias"] == pytest.approx(5e-6)
+    assert blocks["xarray"] == pytest.approx(1e-6)
+    assert blocks["xiv"] == pytest.approx(2e-6)
+    assert blocks["bench"] == pytest.approx(1e-6)
+    assert blocks["xdiv"] == 0
+
+
+def test_device_contributions_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        post_noise.device_contributions(tmp_path / "noise_devices.txt")
+
+
+def test_device_contributions_garbled_line_fails(tmp_path):
+    path = tmp_path / "noise_devices.txt"
+    path.write_text("onoise_total_rload = 1.0e-06\nonoise_total_rtie = nan3\n")
+    with pytest.raises(measure.MeasureError, match="unreadable"):
+        post_noise.device_contributions(path)
+
+
+def test_device_contributions_without_devices_fail(tmp_path):
+    path = tmp_path / "noise_devices.txt"
+    path.write_text("onoise_total = 1.0e-06\n")
+    with pytest.raises(measure.MeasureError, match="no device"):
+        post_noise.device_contributions(path)
 
 
 def test_noise_terms_missing_run_fails(tmp_path):
@@ -94,6 +138,7 @@ def test_main_prints_total(tmp_path, monkeypatch, capsys):
     assert any("estimate" in line for line in lines)
     total = [line for line in lines if line.startswith("noise_uvrms =")]
     assert len(total) == 1
-    # hold term: 2 pA/rtHz at 1.92 MHz, eight cells, 10 kOhm
+    # transistors 141.35 uV, tracked 22.61 uV, hold 2 pA/rtHz at the crossover, eight cells, 10 kOhm
+    hold = 2e-12 * math.sqrt(math.pi / 2 * post_noise.CROSSOVER_HZ * 8) * 10e3 * 1e6
     assert float(total[0].split("=")[1]) == pytest.approx(
-        math.sqrt(141.35 ** 2 + 22.61 ** 2 + 98.24 ** 2), rel=2e-3)
+        math.sqrt(141.35 ** 2 + 22.61 ** 2 + hold ** 2), rel=2e-3)
