@@ -20,7 +20,7 @@ xarray AVDD DVDD 0 VBP VBC CALG S calarray DIV
 + caldac_array
 vcalsense calarray CAL dc 0
 xdiv AVDD DVDD 0 VDIVG DIV S d0 d1 d2 d3 d4 d5 d6 d7 caldac_div
-xota AVDD DVDD 0 pd_n preset wide IB_OTA CAL VCMC VTRIM0 CALG caldac_calota
+xota AVDD DVDD 0 pd_n pd_n preset wide IB_OTA CAL VCMC VTRIM0 CALG caldac_calota  $ fast tied high, so PARK holds VTRIM0 in the operating point
 xiv AVDD DVDD 0 pd_n IB_IV VCM S OUT caldac_iv
 
 * HELD GATES

@@ -14,10 +14,11 @@ vlow low 0 0
 vwide widesrc 0 0
 vslot slot 0 0        $ cell 0 in CAL, the spare in its role
 vpreset presetsrc 0 0 $ the PRESET state
+vfast fastsrc 0 0
 
 * BIAS AND OTA CONTROLS
 rpd high pd_n 2k
-rfast low fast 2k
+rfast fastsrc fast 2k
 rpreset presetsrc preset 2k
 rwide widesrc wide 2k
 
@@ -120,14 +121,14 @@ xarray AVDD DVDD 0 VBP VBC CALG S CAL DIV
 + trk0 trk1 trk2 trk3 trk4 trk5 trk6 trk7 trk8 trk9 trk10 trk11 trk12 trk13 trk14 trk15 trk16
 + caldac_array
 xdiv AVDD DVDD 0 VDIVG DIV S d0 d1 d2 d3 d4 d5 d6 d7 caldac_div
-xota AVDD DVDD 0 pd_n preset wide IB_OTA CAL VCMC VTRIM0 DRIVE CALG caldac_calota_core
+xota AVDD DVDD 0 pd_n fast preset wide IB_OTA CAL VCMC VTRIM0 DRIVE CALG caldac_calota_core
 xiv AVDD DVDD 0 pd_n IB_IV VCM S OUT caldac_iv
 
 * BLOCK REFERENCE
 * signoff finds a block by the name of its instance, which the core does not carry. This line
 * names caldac_calota for it, and ngspice skips it.
 .if (0)
-xblock AVDD DVDD 0 pd_n preset wide IB_OTA CAL VCMC VTRIM0 CALG caldac_calota
+xblock AVDD DVDD 0 pd_n fast preset wide IB_OTA CAL VCMC VTRIM0 CALG caldac_calota
 .endif
 
 * OPTIONS
@@ -148,26 +149,31 @@ optran 0 0 1 50n 20u 5u
 let dvdd_v = @vhigh[dc]
 let pm_worst = 360
 let found = 1
-foreach mode burst rotate preset
+
+* MODES
+* burst and rotate track cell 0 with the wide and the narrow loop. park is the PRESET state, in
+* which the follower holds every hold node at VTRIM0 through the closed hold switches.
+foreach mode burst rotate park
   let wide = dvdd_v
   let slot = dvdd_v
-  let preset = 0
+  let state = 0
+  let fast = 0
+  let keeper = 1e6
   strcmp rotate $mode rotate
-  strcmp preset $mode preset
+  strcmp park $mode park
   if $rotate = 0
     let wide = 0
   end
-  if $preset = 0
+  if $park = 0
     let slot = 0
-    let preset = dvdd_v
+    let state = dvdd_v
+    let fast = dvdd_v
+    let keeper = 1e15
   end
   alter @vwide[dc] = $&wide
   alter @vslot[dc] = $&slot
-  alter @vpreset[dc] = $&preset
-  let keeper = 1e6
-  if $preset = 0
-    let keeper = 1e15
-  end
+  alter @vpreset[dc] = $&state
+  alter @vfast[dc] = $&fast
   foreach cell 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     alter @rkeep{$cell}[resistance] = $&keeper
   end
@@ -210,6 +216,9 @@ foreach mode burst rotate preset
     meas ac pm_{$mode}_deg find margin at=$&fc
     let pm = pm_{$mode}_deg
     if pm > -1e8
+      let fc_mhz = fc / 1e6
+      echo {$mode}_pm_deg = $&pm
+      echo {$mode}_fc_mhz = $&fc_mhz
       if pm < pm_worst
         let pm_worst = pm
       end
