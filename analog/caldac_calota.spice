@@ -60,7 +60,7 @@ xpresetp PARK release VTRIM0 AVDD sg13_hv_pmos w=0.5u l=0.45u  ; minimum
 xpark PARK VSS cap_cmim w=11.5u l=11.5u  ; 0.2 pF, 1 mV for 0.2 fC of switch charge
 
 * CALIBRATION RESISTOR
-* 40 kOhm puts 0.64 pA/rtHz on CAL. The CAL pole it makes with 0.5 pF is 8 MHz.
+* 40 kOhm puts 0.64 pA/rtHz on CAL. With about 0.2 pF on CAL its pole is near 20 MHz.
 xrcal CAL VCMC VSS rppd w=0.5u l=76.5u b=0  ; R_cal, carries only the cell error current
 
 * BIAS
@@ -77,8 +77,9 @@ xnbiasoff nbias off VSS VSS sg13_hv_nmos w=1u l=0.5u  ; parks the nMOS mirror ga
 * by tens of mV at each handover.
 
 * CALIBRATION INPUT PAIR
-* The degeneration sets about half of the pair's transconductance, so the loop crossover follows
-* R_cal over R_deg and not the pair's weak-inversion gm, which falls by 30% from -20 C to 85 C.
+* The degeneration (gm x R_deg about 1.5) sets most of the pair's transconductance, so the loop
+* crossover follows R_cal over R_deg more than the pair's weak-inversion gm, which falls by 30%
+* from -20 C to 85 C.
 xtailcal sourcecal nbias VSS VSS sg13_hv_nmos w=20u l=8u ng=4  ; 10 uA, five times the reference
 xdegp degp sourcecal VSS rppd w=0.5u l=28.5u b=0  ; R_deg 15 kOhm, the same poly as R_cal
 xdegn degn sourcecal VSS rppd w=0.5u l=28.5u b=0  ; as xdegp
@@ -96,7 +97,7 @@ xdumpcneg AVDD swap calneg VSS sg13_hv_nmos w=2u l=0.45u  ; as xstcpos
 * pair's current and settles a disturbance within the measure clock.
 xtailslot sourceslot nbias VSS VSS sg13_hv_nmos w=20u l=8u ng=4  ; 10 uA, as the calibration pair
 xswslot sourceslotpair fast_n sourceslot VSS sg13_hv_nmos w=4u l=0.45u  ; off in PRESET
-xspos slotpos PARK sourceslotpair VSS sg13_hv_nmos w=2u l=4u  ; + input, 25 uS
+xspos slotpos PARK sourceslotpair VSS sg13_hv_nmos w=2u l=4u  ; + input, about 23 uS
 xsneg slotneg SENSE sourceslotpair VSS sg13_hv_nmos w=2u l=4u  ; - input
 xstspos first swap slotpos VSS sg13_hv_nmos w=2u l=0.45u  ; as xstcpos
 xstsneg mirror swap slotneg VSS sg13_hv_nmos w=2u l=0.45u  ; as xstcpos
@@ -113,8 +114,12 @@ xfpos first PARK sourcepre_pair VSS sg13_hv_nmos w=0.5u l=14u  ; + input, low gm
 xfneg mirror SENSE sourcepre_pair VSS sg13_hv_nmos w=0.5u l=14u  ; - input, low gm
 
 * FIRST STAGE LOAD
-xloadd mirror mirror AVDD AVDD sg13_hv_pmos w=4u l=1u  ; mirror diode at 5 uA
-xload first mirror AVDD AVDD sg13_hv_pmos w=4u l=1u  ; mirror output
+* The load's noise current reaches CAL through the degenerated pair's small gm, so the mirror is
+* degenerated too.
+xloadd mirror mirror loadsd AVDD sg13_hv_pmos w=4u l=1u  ; mirror diode at 5 uA
+xload first mirror loads AVDD sg13_hv_pmos w=4u l=1u  ; mirror output
+xloaddr AVDD loadsd VSS rppd w=0.5u l=115u b=0  ; 60 kOhm, 0.3 V, cuts the load's noise threefold
+xloadr AVDD loads VSS rppd w=0.5u l=115u b=0  ; as xloaddr
 xfirstoff first on AVDD AVDD sg13_hv_pmos w=2u l=0.5u  ; second stage off in power-down
 
 * SECOND STAGE

@@ -10,7 +10,7 @@ rotation slot.
 
 ## Design
 
-- R_cal is 40 kOhm of rppd, so its noise current at CAL is 0.64 pA/rtHz at 27 C (0.61 at ss_cold
+- R_cal is 40 kOhm of rppd, so its noise current at CAL is 0.64 pA/rtHz at 27 C (0.57 at ss_cold
   and 0.74 at ff_hot). Four times the former R_cal raises the loop gain fourfold, which the larger
   Miller capacitors take back.
 - The calibration pair is degenerated with 15 kOhm of the same rppd a side. Undegenerated, its
@@ -19,10 +19,31 @@ rotation slot.
   window. The degeneration makes the crossover follow R_cal over R_deg instead. We measured 1.29 to
   1 with 10 kOhm and 1.27 to 1 with 13 and 15 kOhm. The rest of the spread is gm_trim, which is
   higher when cold, so the window is met with about 2% to spare at each end.
-- The degeneration adds 4kT x 30 kOhm, about 22 nV/rtHz at the OTA input or 0.55 pA/rtHz at
-  CAL. A heavier one would narrow the spread further, but would add more noise than R_cal itself.
-- The second stage runs at 9 uA, which keeps the OTA at about 40 uA. Its pole with the held
-  node (1 pF through the hold switch) and PARK (0.2 pF) sets the burst margin.
+- The second stage runs at 9 uA, which keeps the OTA at 38.9 uA at tt (43.0 uA at ff_hot). Its
+  pole with the held node (1 pF through the hold switch) and PARK (0.2 pF) sets the burst margin.
+
+## Noise at CAL
+
+The degeneration costs noise, and it also refers the load mirror's noise to CAL through the smaller
+gm. `.noise` on a scratch copy of pm_cal in the rotation state (tt, `v(CALG)` referred to a current
+source at CAL, 100 kHz) gives these shares, in pA/rtHz at CAL:
+
+| source | undegenerated load | degenerated load (final) |
+|---|---|---|
+| R_cal | 0.65 | 0.65 |
+| R_deg, both sides | 0.70 | 0.70 |
+| calibration pair | 0.66 | 0.66 |
+| load mirror | 1.11 | 0.50 |
+| OTA in all | 1.47 | 1.08 |
+| cell 0 (main, trim) | 0.94, 0.23 | 0.94, 0.23 |
+| IREF sink (device, degeneration) | 0.37, 0.74 | 0.37, 0.74 |
+
+The load mirror now has 60 kOhm of rppd under each device. The OTA is still the largest share at
+CAL, so with the cell and IREF as they are, S_I,CAL is about 2 pA/rtHz before the bias lines and
+S_I,CAL x sqrt(f_c) about 1.5e-9 A at 0.54 MHz against the 0.95e-9 A target. A quieter OTA needs
+more current in the pair (its own noise falls as 1/sqrt(I)) or less degeneration, which widens the
+crossover spread beyond the window. R_cal's own noise is 0.64 pA/rtHz at 27 C, 0.57 at ss_cold
+(44 kOhm, -20 C) and 0.74 at ff_hot (36 kOhm, 85 C).
 
 ## Results
 
@@ -30,27 +51,38 @@ Schematic, `signoff sim signoff/caldac.toml pm_cal`, one run per corner.
 
 | corner | burst_fc_mhz | burst_pm_deg | rotate_fc_mhz | rotate_pm_deg | park_fc_mhz | park_pm_deg | loop_gain_rotate_db |
 |---|---|---|---|---|---|---|---|
-| tt | 1.823 | 63.3 | 0.537 | 83.0 | 0.295 | 60.5 | 84.9 |
-| ss_cold | 1.941 | 59.9 | 0.583 | 82.3 | 0.255 | 62.6 | 87.3 |
-| ff_hot | 1.579 | 67.2 | 0.460 | 83.8 | 0.319 | 59.6 | 81.0 |
+| tt | 1.830 | 62.3 | 0.538 | 82.7 | 0.294 | 60.4 | 90.0 |
+| ss_cold | 1.950 | 58.5 | 0.583 | 82.0 | 0.255 | 62.5 | 92.9 |
+| ff_hot | 1.583 | 66.4 | 0.460 | 83.6 | 0.319 | 59.5 | 83.4 |
 
 `park` is the PRESET state, in which the PRESET follower holds every hold node at VTRIM0 through
-the closed hold switches. The slot follower that parks CALG in the measure and hold clocks sees only
-the CALG wire. A scratch copy of the bench in that state (`build/probe/`, not committed) gave:
+the closed hold switches. The slot follower, which parks CALG in the measure and hold clocks, sees
+only the CALG wire. A scratch copy of the bench in that state (cell 0 in CAL, every trk low, PARK
+and the held nodes kept by 1 MOhm, `build/probe/`, not committed) gave:
 
-| corner | hold_fc_mhz | hold_pm_deg |
-|---|---|---|
-| tt | | |
-| ss_cold | | |
-| ff_hot | | |
+| corner | hold_fc_mhz | hold_pm_deg | loop_gain_hold_db |
+|---|---|---|---|
+| tt | 4.07 | 86.5 | 106.9 |
+| ss_cold | 3.74 | 90.4 | 108.1 |
+| ff_hot | 4.35 | 82.6 | 102.7 |
 
-The capacitance at CAL, from the admittance between 20 and 100 MHz in the burst state at tt, is
-about 0.19 pF, so the CAL pole is near 21 MHz. It is made of the 85 fF wire estimate, the 17 CAL
-switches of the array (the one that is on brings its cell's drain node), the IREF cascode drain,
-the OTA's degenerated input pair and the distributed capacitance of R_cal. No other block needs to
-change for it.
+The capacitance at CAL, taken from the admittance between 20 and 100 MHz in the burst state, is
+0.18 to 0.21 pF at every corner, so the CAL pole stays above 18 MHz. The
+operating point of the same run puts it together roughly as follows:
 
-pm_cal takes 95 to 105 s of CPU per corner on a loaded machine. The transient operating point must
-keep its 50 ns step, its 20 us length and the attempt at source stepping: with a 100 ns step, an 8 us
-or 12 us length or no source stepping, one of the modes stopped at ss_cold, tt or ff_hot with
-"timestep too small" at the bias core's pnpMPA.
+| part | fF |
+|---|---|
+| wire estimate of the array | 85 |
+| OTA input gate (20 by 1 um, partly bootstrapped by the degeneration) | 40 at most |
+| 16 open CAL switches, drain junctions | 15 |
+| the closed CAL switch and its cell's drain node | about 15 |
+| IREF cascode drain | 5 |
+| R_cal's own capacitance and the rest | about 30 |
+
+No other block needs to change for it.
+
+pm_cal takes 95 to 145 s of CPU per corner, depending on how loaded the machine is (115 to 145 s
+for the final runs, with the other workers' runs beside them). Almost all of it is the six
+transient operating points. They must keep their 50 ns step, their 20 us length and the attempt at
+source stepping: with a 100 ns step, an 8 us or 12 us length, or without source stepping, one of
+the modes stopped at ss_cold, tt or ff_hot with "timestep too small" at the bias core's pnpMPA.
