@@ -143,7 +143,9 @@ iprobe 0 CALG dc 0 ac 0
 .control
 * Newton and source stepping fail with the calibration loop closed, and the default transient
 * operating point starts from a step and leaves the bias core in its false state near 40% of
-* I_B. A 5 us supply ramp reaches the true state, as the start-up does.
+* I_B. A 5 us supply ramp reaches the true state, as the start-up does. Keep the 50 ns step, the
+* 20 us length and the source stepping tried first: shorter settings stopped with "timestep too
+* small" at the bias core's pnpMPA at one corner or another.
 optran 0 0 1 50n 20u 5u
 
 let dvdd_v = @vhigh[dc]
