@@ -11,7 +11,7 @@ import caldac_measure as measure
 BAND = (20.0, 20e3)
 ON_CELLS = 8              # cells on S at code 2047
 REFRESH_HZ = 1 / 43e-6    # longest refresh interval of the rotation
-CROSSOVER_HZ = 0.6e6      # rotation loop, highest of the three corners' pm_cal runs
+CROSSOVER_HZ = 0.583e6    # rotation loop, highest of the three corners (pm_cal at ss_cold)
 RF_AT_HZ = 1e3
 BLOCKS = ("xbias", "xarray", "xdiv", "xota", "xiv")
 CONTRIBUTION = re.compile(r"onoise_total_(.+?) = (\S+)$")
