@@ -4,7 +4,7 @@ caldac_bias start-up from enable and from a supply ramp
 * from 0 to vdd in tramp. As the sequencer does at the end of PRESET, fast falls 14 clocks
 * (2.28 us) after the bench's own bias_ok, which a first short run finds for instance 1, and
 * tfast2 after the end of the ramp for instance 2.
-.param tenable=1u tramp=10u tok1=2.5u tfast2=4.5u
+.param tenable=1u tramp=10u tok1=2.5u tfast2=3.5u
 
 * SUPPLIES
 vavdd1 avdd1 0 {vdd}
@@ -80,9 +80,9 @@ xtrim1_16 mid1_16 avdd1 avdd1 avdd1 sg13_hv_pmos w=0.6u l=6u
 xcasc1_16 div1 vbc1 mid1_16 avdd1 sg13_hv_pmos w=8u l=1u
 vs1 s1 0 1.5
 
-* the OTA's + input and its wire on VTRIM0, its only load
-xotain1 0 vtrim1 0 0 sg13_hv_nmos w=0.5u l=14u
-cvtrimw1 vtrim1 0 0.1p   ; estimate
+* preset input and one hold cap on VTRIM0
+xhold1 vtrim1 avdd1 cap_cmim w=25.8u l=25.8u
+xpreset1 0 vtrim1 0 avdd1 sg13_hv_pmos w=4u l=1u
 
 * divider, all 257 units as one pair
 xdiva1 divmid1 vdivg1 div1 div1 sg13_hv_pmos w=385.5u l=8u ng=257
@@ -159,9 +159,9 @@ xtrim2_16 mid2_16 avdd2 avdd2 avdd2 sg13_hv_pmos w=0.6u l=6u
 xcasc2_16 div2 vbc2 mid2_16 avdd2 sg13_hv_pmos w=8u l=1u
 vs2 s2 0 1.5
 
-* the OTA's + input and its wire on VTRIM0, its only load
-xotain2 0 vtrim2 0 0 sg13_hv_nmos w=0.5u l=14u
-cvtrimw2 vtrim2 0 0.1p   ; estimate
+* preset input and one hold cap on VTRIM0
+xhold2 vtrim2 avdd2 cap_cmim w=25.8u l=25.8u
+xpreset2 0 vtrim2 0 avdd2 sg13_hv_pmos w=4u l=1u
 
 * divider, all 257 units as one pair
 xdiva2 divmid2 vdivg2 div2 div2 sg13_hv_pmos w=385.5u l=8u ng=257
@@ -213,7 +213,7 @@ save v(dvdd) v(bias_ok1) v(bias_ok2) v(fast1) v(fast2) vavdd1#branch vavdd2#bran
 + v(xdut1.vbp_core) v(xdut1.vcm_line) v(xdut1.iref_core) v(xdut1.ioff_core)
 
 * BIAS_OK OF INSTANCE 1
-tran 2n 4.5u uic
+tran 2n 4.5u 0 10n uic
 let okn = v(bias_ok1) / v(dvdd)
 meas tran t_ok_first when okn=0.5 rise=last
 let tok = t_ok_first - 1e-6
@@ -295,7 +295,7 @@ alter vfast1 dc = 0
 option rshunt=1e30 abstol=1e-12 itl1=100
 
 * uic: the ramp starts from a dead circuit
-tran 2n 20u uic
+tran 2n 16u 0 10n uic
 let failed = 0
 let fastn1 = v(fast1) / v(dvdd)
 let fastn2 = v(fast2) / v(dvdd)
@@ -311,7 +311,7 @@ let core2 = v(xdut2.core_b) + 8.52 * (v(xdut2.core_b) - v(xdut2.core_e))
 * last exit from the band after t0; the lines only until fast falls at tf
 let t0 = 1e-6
 let tf = tf1
-meas tran core_fin avg core1 from=19u to=20u
+meas tran core_fin avg core1 from=15u to=16u
 let err = abs(core1 / core_fin - 1) * (time gt t0)
 meas tran err_max max err
 let t_core = -1
@@ -320,7 +320,7 @@ if err_max lt 0.01
 else
   meas tran t_core when err=0.01 cross=last
 end
-meas tran cells_fin avg i(vs1) from=19u to=20u
+meas tran cells_fin avg i(vs1) from=15u to=16u
 let err = abs(i(vs1) / cells_fin - 1) * (time gt t0) * (time lt tf)
 meas tran err_max max err
 let t_cells = -1
@@ -329,7 +329,7 @@ if err_max lt 2e-4
 else
   meas tran t_cells when err=2e-4 cross=last
 end
-meas tran iref_fin avg i(vcal1) from=19u to=20u
+meas tran iref_fin avg i(vcal1) from=15u to=16u
 let err = abs(i(vcal1) / iref_fin - 1) * (time gt t0) * (time lt tf)
 meas tran err_max max err
 let t_iref = -1
@@ -338,7 +338,7 @@ if err_max lt 2e-4
 else
   meas tran t_iref when err=2e-4 cross=last
 end
-meas tran ioff_fin avg i(vsum1) from=19u to=20u
+meas tran ioff_fin avg i(vsum1) from=15u to=16u
 let err = abs(i(vsum1) / ioff_fin - 1) * (time gt t0) * (time lt tf)
 meas tran err_max max err
 let t_ioff = -1
@@ -347,7 +347,7 @@ if err_max lt 2e-4
 else
   meas tran t_ioff when err=2e-4 cross=last
 end
-meas tran vcm_fin avg v(vcm1) from=19u to=20u
+meas tran vcm_fin avg v(vcm1) from=15u to=16u
 let err = abs(v(vcm1) / vcm_fin - 1) * (time gt t0) * (time lt tf)
 meas tran err_max max err
 let t_vcm = -1
@@ -356,7 +356,7 @@ if err_max lt 2e-4
 else
   meas tran t_vcm when err=2e-4 cross=last
 end
-meas tran vcmc_fin avg v(vcmc1) from=19u to=20u
+meas tran vcmc_fin avg v(vcmc1) from=15u to=16u
 let err = abs(v(vcmc1) / vcmc_fin - 1) * (time gt t0) * (time lt tf)
 meas tran err_max max err
 let t_vcmc = -1
@@ -365,7 +365,7 @@ if err_max lt 2e-4
 else
   meas tran t_vcmc when err=2e-4 cross=last
 end
-meas tran vtrim_fin avg v(vtrim1) from=19u to=20u
+meas tran vtrim_fin avg v(vtrim1) from=15u to=16u
 let err = abs(v(vtrim1) / vtrim_fin - 1) * (time gt t0) * (time lt tf)
 meas tran err_max max err
 let t_vtrim = -1
@@ -432,7 +432,7 @@ print start_us1 lines_us1 ok_us1 t_cells t_iref t_ioff t_vcm t_vcmc t_vtrim
 * last exit from the band after t0; the lines only until fast falls at tf
 let t0 = 10e-6
 let tf = tf2
-meas tran core_fin avg core2 from=19u to=20u
+meas tran core_fin avg core2 from=15u to=16u
 let err = abs(core2 / core_fin - 1) * (time gt t0)
 meas tran err_max max err
 let t_core = -1
@@ -441,7 +441,7 @@ if err_max lt 0.01
 else
   meas tran t_core when err=0.01 cross=last
 end
-meas tran cells_fin avg i(vs2) from=19u to=20u
+meas tran cells_fin avg i(vs2) from=15u to=16u
 let err = abs(i(vs2) / cells_fin - 1) * (time gt t0) * (time lt tf)
 meas tran err_max max err
 let t_cells = -1
@@ -450,7 +450,7 @@ if err_max lt 2e-4
 else
   meas tran t_cells when err=2e-4 cross=last
 end
-meas tran iref_fin avg i(vcal2) from=19u to=20u
+meas tran iref_fin avg i(vcal2) from=15u to=16u
 let err = abs(i(vcal2) / iref_fin - 1) * (time gt t0) * (time lt tf)
 meas tran err_max max err
 let t_iref = -1
@@ -459,7 +459,7 @@ if err_max lt 2e-4
 else
   meas tran t_iref when err=2e-4 cross=last
 end
-meas tran ioff_fin avg i(vsum2) from=19u to=20u
+meas tran ioff_fin avg i(vsum2) from=15u to=16u
 let err = abs(i(vsum2) / ioff_fin - 1) * (time gt t0) * (time lt tf)
 meas tran err_max max err
 let t_ioff = -1
@@ -468,7 +468,7 @@ if err_max lt 2e-4
 else
   meas tran t_ioff when err=2e-4 cross=last
 end
-meas tran vcm_fin avg v(vcm2) from=19u to=20u
+meas tran vcm_fin avg v(vcm2) from=15u to=16u
 let err = abs(v(vcm2) / vcm_fin - 1) * (time gt t0) * (time lt tf)
 meas tran err_max max err
 let t_vcm = -1
@@ -477,7 +477,7 @@ if err_max lt 2e-4
 else
   meas tran t_vcm when err=2e-4 cross=last
 end
-meas tran vcmc_fin avg v(vcmc2) from=19u to=20u
+meas tran vcmc_fin avg v(vcmc2) from=15u to=16u
 let err = abs(v(vcmc2) / vcmc_fin - 1) * (time gt t0) * (time lt tf)
 meas tran err_max max err
 let t_vcmc = -1
@@ -486,7 +486,7 @@ if err_max lt 2e-4
 else
   meas tran t_vcmc when err=2e-4 cross=last
 end
-meas tran vtrim_fin avg v(vtrim2) from=19u to=20u
+meas tran vtrim_fin avg v(vtrim2) from=15u to=16u
 let err = abs(v(vtrim2) / vtrim_fin - 1) * (time gt t0) * (time lt tf)
 meas tran err_max max err
 let t_vtrim = -1
@@ -547,10 +547,10 @@ let ped_ioff = abs(ofg_after - ofg_before)
 let t_rel = tf1 + 0.3e-6
 let t_rel_end = t_rel + 0.5e-6
 * meas keeps seven digits, so each line is taken against a rough level first
-meas tran vbp_lvl avg v(xdut1.vbp_core) from=19u to=20u
-meas tran vcm_lvl avg v(xdut1.vcm_line) from=19u to=20u
-meas tran iref_lvl avg v(xdut1.iref_core) from=19u to=20u
-meas tran ioff_lvl avg v(xdut1.ioff_core) from=19u to=20u
+meas tran vbp_lvl avg v(xdut1.vbp_core) from=15u to=16u
+meas tran vcm_lvl avg v(xdut1.vcm_line) from=15u to=16u
+meas tran iref_lvl avg v(xdut1.iref_core) from=15u to=16u
+meas tran ioff_lvl avg v(xdut1.ioff_core) from=15u to=16u
 let d = v(vbp1) - vbp_lvl
 meas tran vbp_rel avg d from=$&t_rel to=$&t_rel_end
 let d = v(vcm1) - vcm_lvl
@@ -560,13 +560,13 @@ meas tran iref_rel avg d from=$&t_rel to=$&t_rel_end
 let d = v(xdut1.ioff_gate) - ioff_lvl
 meas tran ioff_rel avg d from=$&t_rel to=$&t_rel_end
 let d = v(xdut1.vbp_core) - vbp_lvl
-meas tran vbp_dc avg d from=19u to=20u
+meas tran vbp_dc avg d from=15u to=16u
 let d = v(xdut1.vcm_line) - vcm_lvl
-meas tran vcm_dc avg d from=19u to=20u
+meas tran vcm_dc avg d from=15u to=16u
 let d = v(xdut1.iref_core) - iref_lvl
-meas tran iref_dc avg d from=19u to=20u
+meas tran iref_dc avg d from=15u to=16u
 let d = v(xdut1.ioff_core) - ioff_lvl
-meas tran ioff_dc avg d from=19u to=20u
+meas tran ioff_dc avg d from=15u to=16u
 * LSB at OUT is 48.83 nA x R_f; VBP is the 16 on-cells' change before trimming
 let i_lsb = 48.83e-9
 let v_lsb = i_lsb * 10.25e3
@@ -588,20 +588,20 @@ let iref_fc_hz = 1 / (2 * pi * $iref_r * $iref_c)
 let ioff_fc_hz = 1 / (2 * pi * $ioff_r * $ioff_c)
 
 * END VALUES, INSTANCE 1
-meas tran vbp_end avg v(vbp1) from=19u to=20u
-meas tran vbc_end avg v(vbc1) from=19u to=20u
-meas tran vtrim_end avg v(vtrim1) from=19u to=20u
-meas tran vdivg_end avg v(vdivg1) from=19u to=20u
-meas tran div_end avg v(div1) from=19u to=20u
-meas tran vcm_end avg v(vcm1) from=19u to=20u
-meas tran vcmc_end avg v(vcmc1) from=19u to=20u
-meas tran iref_end avg i(vcal1) from=19u to=20u
-meas tran ioff_end avg i(vsum1) from=19u to=20u
-meas tran cell_end avg i(vdivout1) from=19u to=20u
-meas tran cells_end avg i(vs1) from=19u to=20u
-meas tran avdd_end avg i(vavdd1) from=19u to=20u
-meas tran ibota_end avg i(vibota1) from=19u to=20u
-meas tran ibiv_end avg i(vibiv1) from=19u to=20u
+meas tran vbp_end avg v(vbp1) from=15u to=16u
+meas tran vbc_end avg v(vbc1) from=15u to=16u
+meas tran vtrim_end avg v(vtrim1) from=15u to=16u
+meas tran vdivg_end avg v(vdivg1) from=15u to=16u
+meas tran div_end avg v(div1) from=15u to=16u
+meas tran vcm_end avg v(vcm1) from=15u to=16u
+meas tran vcmc_end avg v(vcmc1) from=15u to=16u
+meas tran iref_end avg i(vcal1) from=15u to=16u
+meas tran ioff_end avg i(vsum1) from=15u to=16u
+meas tran cell_end avg i(vdivout1) from=15u to=16u
+meas tran cells_end avg i(vs1) from=15u to=16u
+meas tran avdd_end avg i(vavdd1) from=15u to=16u
+meas tran ibota_end avg i(vibota1) from=15u to=16u
+meas tran ibiv_end avg i(vibiv1) from=15u to=16u
 
 if failed eq 0
   let t_start_us = start_us1

@@ -21,6 +21,21 @@ tied to its core node until bias_ok and then falls to its level at the replica c
 takes about 100 us. Until then the series device is even higher in resistance, which only holds
 the line harder.
 
+## Results
+
+`benches/startup.sp` on the schematic. Release and leakage figures are in LSB at OUT.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| t_start_us | 1.09 | 1.30 | 0.93 |
+| bias_ok after enable (us) | 2.35 | 2.93 | 1.89 |
+| core within 0.02% (us) | 1.58 | 1.93 | 1.68 |
+| core kick at the boost end (%) | 0.42 | 0.28 | 0.49 |
+| vbp, vcm, iref, ioff release | 0.009, 0.002, 0.030, 0.010 | 0.000, 0.016, 0.034, 0.005 | 0.022, 0.003, 0.039, 0.009 |
+| every leakage figure | below 1e-8 | below 1e-10 | below 3e-6 |
+| filter corner VBP, VCM, IREF, IOFF (Hz) | 1.87, 1.66, 3.00, 2.78 | 1.94, 1.61, 3.01, 2.89 | 1.78, 1.70, 2.95, 2.60 |
+| bias supply (uA) | 74.7 | 67.6 | 82.8 |
+
 ## Start-up
 
 The core loop has a 40 kOhm zero in series with its 2 pF capacitor. The core is then within
@@ -74,3 +89,15 @@ the leakage at the point with `fast` high, with the dummy standing for the off s
 resistance from the series device's conductance there. The models give no gate current for these
 devices and almost no junction current at zero bias, so every leakage figure is far below 0.1 LSB.
 On silicon the off switch's GIDL and the junctions decide it.
+
+## Open issues
+
+- **VTRIM0 settling.** The quarter cell has a high output impedance, and with the bench's 1 pF
+  on VTRIM0 it is not within 0.02% when `fast` falls (`lines_late_at_release` is 1 at every
+  corner). Its real load is the OTA's + input alone.
+- **DC points.** The startup bench reaches its two DC points only with nodesets on the core and
+  the latches, a 10 TOhm shunt and 500 iterations, and a small change of the bench's loads was
+  enough to make them fail at ss_cold and ff_hot (the bench then prints `dc_point_dead = 1`).
+- **Noise.** The operating point of the noise deck with `fast` low does not converge with these
+  lines, even from nodesets at the solution with `fast` high, so no `.noise` figure exists yet.
+- **Margin at ff_hot.** The core is within 0.02% 0.2 us before bias_ok.
