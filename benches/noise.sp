@@ -60,7 +60,11 @@ vhigh high_s 0 {dvdd}
 vlow low_s 0 0
 
 rpd_n high_s pd_n 2k
-rfast low_s fast 2k
+* fast is high through the transient operating point, so the quiet lines charge through their
+* bypass, and low at DC, so the filters are in place for the noise runs. Newton alone cannot find
+* the lines, whose only DC path is a GOhm filter carrying picoamperes.
+vfast fast_s 0 dc 0 pwl(0 {dvdd} 12u {dvdd} 12.2u 0)
+rfast fast_s fast 2k
 rpreset high_s preset 2k
 rwide low_s wide 2k
 
@@ -133,6 +137,8 @@ rd7 low_s d7 2k
 * The OTA with its pair active has no DC operating point in this deck (gmin, source stepping and
 * the transient operating point all fail), so both runs use the parked state of a measure phase.
 .control
+optran 0 0 1 50n 20u 5u
+
 * OUTPUT NOISE
 * The last argument makes ngspice list every device's share of the total.
 noise v(OUT) iprobe_s dec 20 20 20k 1
