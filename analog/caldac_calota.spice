@@ -83,14 +83,14 @@ xnbiasoff nbias off VSS VSS sg13_hv_nmos w=1u l=0.5u  ; parks the nMOS mirror ga
 xtailcal sourcecal nbias VSS VSS sg13_hv_nmos w=20u l=8u ng=4  ; 10 uA, five times the reference
 xdegp degp sourcecal VSS rppd w=0.5u l=28.5u b=0  ; R_deg 15 kOhm, the same poly as R_cal
 xdegn degn sourcecal VSS rppd w=0.5u l=28.5u b=0  ; as xdegp
-xinpos casp CAL degp VSS sg13_hv_nmos w=20u l=1u  ; + input, weak inversion for gm
-xinneg casn VCMC degn VSS sg13_hv_nmos w=20u l=1u  ; - input
+xinpos casp CAL degp VSS sg13_hv_nmos w=30u l=1.5u  ; + input, moderate inversion, area for flicker
+xinneg casn VCMC degn VSS sg13_hv_nmos w=30u l=1.5u  ; - input
 xcasp calpos vcas casp VSS sg13_hv_nmos w=10u l=1u  ; cascode, lifts the first-stage gain by about 20 dB
 xcasn calneg vcas casn VSS sg13_hv_nmos w=10u l=1u  ; as xcasp
 xstcpos first swap_n calpos VSS sg13_hv_nmos w=2u l=0.45u  ; steering, low drop
 xstcneg mirror swap_n calneg VSS sg13_hv_nmos w=2u l=0.45u  ; as xstcpos
-xdumpcpos AVDD swap calpos VSS sg13_hv_nmos w=2u l=0.45u  ; as xstcpos
-xdumpcneg AVDD swap calneg VSS sg13_hv_nmos w=2u l=0.45u  ; as xstcpos
+xdumpcpos dumppos swap calpos VSS sg13_hv_nmos w=2u l=0.45u  ; as xstcpos
+xdumpcneg dumpneg swap calneg VSS sg13_hv_nmos w=2u l=0.45u  ; as xstcpos
 
 * SLOT FOLLOWER
 * Between tracking phases only the CALG wire is loaded, so this pair runs at the calibration
@@ -101,8 +101,8 @@ xspos slotpos PARK sourceslotpair VSS sg13_hv_nmos w=2u l=4u  ; + input, about 2
 xsneg slotneg SENSE sourceslotpair VSS sg13_hv_nmos w=2u l=4u  ; - input
 xstspos first swap slotpos VSS sg13_hv_nmos w=2u l=0.45u  ; as xstcpos
 xstsneg mirror swap slotneg VSS sg13_hv_nmos w=2u l=0.45u  ; as xstcpos
-xdumpspos AVDD swap_n slotpos VSS sg13_hv_nmos w=2u l=0.45u  ; as xstcpos
-xdumpsneg AVDD swap_n slotneg VSS sg13_hv_nmos w=2u l=0.45u  ; as xstcpos
+xdumpspos dumppos swap_n slotpos VSS sg13_hv_nmos w=2u l=0.45u  ; as xstcpos
+xdumpsneg dumpneg swap_n slotneg VSS sg13_hv_nmos w=2u l=0.45u  ; as xstcpos
 
 * PRESET FOLLOWER
 * In PRESET the follower drives 17 pF through the closed hold switches, so this pair runs at a
@@ -118,9 +118,17 @@ xfneg mirror SENSE sourcepre_pair VSS sg13_hv_nmos w=0.5u l=14u  ; - input, low 
 * degenerated too.
 xloadd mirror mirror loadsd AVDD sg13_hv_pmos w=4u l=1u  ; mirror diode at 5 uA
 xload first mirror loads AVDD sg13_hv_pmos w=4u l=1u  ; mirror output
-xloaddr AVDD loadsd VSS rppd w=0.5u l=115u b=0  ; 60 kOhm, 0.3 V, cuts the load's noise threefold
-xloadr AVDD loads VSS rppd w=0.5u l=115u b=0  ; as xloaddr
+xloaddr AVDD loadsd VSS rppd w=0.5u l=172.5u b=0  ; 90 kOhm, 0.45 V, cuts the load's noise fourfold
+xloadr AVDD loads VSS rppd w=0.5u l=172.5u b=0  ; as xloaddr
 xfirstoff first on AVDD AVDD sg13_hv_pmos w=2u l=0.5u  ; second stage off in power-down
+
+* DUMP LOADS
+* A dumped pair sinks into replicas of its loads, so its drains stay near first and mirror and
+* return to them without a step when tracking starts. Dumped at AVDD, they pulled CALG down by
+* several mV, and dumped at the mirror's level alone they pushed it up by 7 mV at ff_hot.
+xdumppos dumppos dumppos AVDD AVDD sg13_hv_pmos w=4u l=1u  ; xdrive at 5 uA, so first's level
+xdumpneg dumpneg dumpneg dumpnegs AVDD sg13_hv_pmos w=4u l=1u  ; as xloadd
+xdumpnegr AVDD dumpnegs VSS rppd w=0.5u l=172.5u b=0  ; as xloaddr
 
 * SECOND STAGE
 xdrive DRIVE first AVDD AVDD sg13_hv_pmos w=7.2u l=1u  ; 9 uA, 1.8 times the load, short for gm
@@ -133,7 +141,16 @@ xrz DRIVE zero VSS rppd w=1u l=77u b=0  ; 20 kOhm nulling resistor
 xcwide zero first cap_cmim w=12.5u l=12.5u  ; burst Miller capacitance
 xcnarrow zero narrow cap_cmim w=20u l=20u  ; added in rotation and while the follower runs
 xswnarrow narrow wide_h first AVDD sg13_hv_pmos w=4u l=0.45u  ; closed when wide is low
-xswfollow narrow swap_n first AVDD sg13_hv_pmos w=4u l=0.45u  ; closed while the follower runs
+xswfollow narrow follow_n first AVDD sg13_hv_pmos w=4u l=0.45u  ; closed while the follower runs in the burst
+
+* FOLLOWER CAPACITOR GATE
+* In the rotation xswnarrow already joins the capacitors, so xswfollow is held open there. Each
+* time it opened as tracking started, its channel charge lifted first and pulled CALG down by
+* 7 to 15 mV, which a refresh that must move up had to recover.
+xfollowpa follow_n swap AVDD AVDD sg13_hv_pmos w=1u l=0.45u  ; minimum
+xfollowpb follow_n wide_h AVDD AVDD sg13_hv_pmos w=1u l=0.45u  ; minimum
+xfollowna follow_n swap followmid VSS sg13_hv_nmos w=0.5u l=0.45u  ; minimum
+xfollownb followmid wide_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u  ; minimum
 .ends caldac_calota_core
 
 .subckt caldac_calota AVDD DVDD VSS pd_n fast preset wide IB_OTA CAL VCMC VTRIM0 CALG

@@ -180,26 +180,60 @@ foreach mode burst rotate park
     alter @rkeep{$cell}[resistance] = $&keeper
   end
 
-  * voltage injection
-  alter @vprobe[acmag] = 1
-  alter @iprobe[acmag] = 0
-  ac dec 20 10 1g
-  let tv = -v(drive)/v(calg)
-  set vplot = $curplot
+  * The transient operating point stops with "timestep too small" at the bias core's pnpMPA at
+  * one corner or another whenever a block changes. Each mode retries with a slightly different
+  * step, and a run only counts when the bias core has reached its true state.
+  set attempt = 0
+  set settled = 0
+  while $settled = 0
+    if $attempt = 1
+      optran 0 0 1 40n 20u 5u
+    end
+    if $attempt = 2
+      optran 0 0 1 60n 20u 5u
+    end
+    if $attempt = 3
+      optran 0 0 1 50n 24u 6u
+    end
 
-  * operating point check
-  * The unit mirror of the VCM leg carries I_B, 2.5 uA in the true state and about 1 uA in the
-  * false one.
-  let unit = @n.xbias.xvcmp.nsg13_hv_pmos[ids]
-  if abs(unit - 2.5e-6) > 0.5e-6
-    echo bias core off its operating point in $mode mode
-    let found = 0
+    * voltage injection
+    alter @vprobe[acmag] = 1
+    alter @iprobe[acmag] = 0
+    ac dec 20 10 1g
+    let tv = -v(drive)/v(calg)
+    set vplot = $curplot
+    let unit = @n.xbias.xvcmp.nsg13_hv_pmos[ids]
+    set voltage_ok = 0
+    if abs(unit - 2.5e-6) < 0.5e-6
+      set voltage_ok = 1
+    end
+
+    * current injection
+    alter @vprobe[acmag] = 0
+    alter @iprobe[acmag] = 1
+    ac dec 20 10 1g
+    let unit = @n.xbias.xvcmp.nsg13_hv_pmos[ids]
+
+    * operating point check
+    * The unit mirror of the VCM leg carries I_B, 2.5 uA in the true state and about 1 uA in the
+    * false one.
+    if $voltage_ok = 1
+      if abs(unit - 2.5e-6) < 0.5e-6
+        set settled = 1
+      end
+    end
+    let next = $attempt + 1
+    set attempt = $&next
+    if $settled = 0
+      if $attempt > 3
+        echo bias core off its operating point in $mode mode
+        let found = 0
+        set settled = 1
+      end
+    end
   end
+  optran 0 0 1 50n 20u 5u
 
-  * current injection
-  alter @vprobe[acmag] = 0
-  alter @iprobe[acmag] = 1
-  ac dec 20 10 1g
   let ip = i(vprobe)
   let ti = ip/(1-ip)
   let tv = {$vplot}.tv
