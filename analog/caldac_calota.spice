@@ -118,7 +118,7 @@ xfneg mirror SENSE sourcepre_pair VSS sg13_hv_nmos w=0.5u l=14u  ; - input, low 
 * degenerated too.
 xloadd mirror mirror loadsd AVDD sg13_hv_pmos w=4u l=1u  ; mirror diode at 5 uA
 xload first mirror loads AVDD sg13_hv_pmos w=4u l=1u  ; mirror output
-xloaddr AVDD loadsd VSS rppd w=0.5u l=172.5u b=0  ; 90 kOhm, 0.45 V, cuts the load's noise fourfold
+xloaddr AVDD loadsd VSS rppd w=0.5u l=172.5u b=0  ; 90 kOhm, 0.45 V at 5 uA
 xloadr AVDD loads VSS rppd w=0.5u l=172.5u b=0  ; as xloaddr
 xfirstoff first on AVDD AVDD sg13_hv_pmos w=2u l=0.5u  ; second stage off in power-down
 

@@ -2,7 +2,7 @@
 
 The OTA's input noise reaches the trim as a current at CAL, its input voltage noise over the
 resistance at CAL (R_cal in parallel with the cell and IREF, about 32 kOhm). The hold term needs
-the OTA's share at about 0.5 pA/rtHz. It is now 0.97 pA/rtHz at tt, down from 1.08, and the
+the OTA's share at about 0.5 pA/rtHz. It is now 0.99 pA/rtHz at tt, down from 1.08, and the
 target is missed.
 
 ## What changed
@@ -19,7 +19,7 @@ target is missed.
 Scratch copy of the noise bench set to the rotation tracking state (`fast`, `preset` and `wide`
 low, `trk0` high, the tie on cell 0's held node removed), transient operating point as in pm_cal,
 `.noise` on v(CALG) referred to the current source at CAL, 100 kHz, tt, schematic
-(`build/nz/noise_tt.sp`, not committed), with the 4 by 2 um loads. The landed column comes from the scratch copy of pm_cal
+(`build/nz/noise_tt.sp`, not committed). The landed column comes from the scratch copy of pm_cal
 in the narrow-loop note. The two decks agree on every share outside the OTA (R_cal 0.65, cell 0's
 main device 0.94, IREF's rppd 0.74).
 
@@ -27,11 +27,12 @@ main device 0.94, IREF's rppd 0.74).
 |---|---|---|
 | R_deg, both sides | 0.70 | 0.71 |
 | calibration pair | 0.66 | 0.54 |
-| load mirror, devices and rppd | 0.50 | 0.39 |
+| load mirror, devices and rppd | 0.50 | 0.42 |
 | cascodes, tail, second stage, followers | below 0.02 | below 0.02 |
-| OTA in all | 1.08 | 0.97 |
+| OTA in all | 1.08 | 0.99 |
 
-The pair's gm is 96 uS at 5.4 uA a side.
+The pair's gm is 96 uS at 5.4 uA a side. With 4 by 2 um loads the load's share was 0.39 and the
+OTA's 0.97.
 
 ## Why the target is missed
 
