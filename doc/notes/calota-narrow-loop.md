@@ -59,8 +59,10 @@ With the quieter pair (calota-noise.md) and 4 by 2 um loads, pm_cal gave at tt b
 and 59.9 degrees, rotate 0.530 MHz and 82.1 degrees, park 0.295 MHz and 59.8 degrees, and a
 rotation loop gain of 85.5 dB. At ss_cold the burst margin fell to 54.5 degrees (1.924 MHz),
 below the 55 degrees required. The longer loads added capacitance at `first`, so they went back
-to 1 um. pm_cal has not yet converged for the final circuit at any corner (see below), so its
-margins are not known.
+to 1 um. For the final circuit only the burst mode at ss_cold has been run, in a copy of the
+pm_cal deck limited to that mode (`build/pmb/`, not committed): 56.8 degrees at 1.928 MHz, with
+a loop gain of 95.2 dB. It converged on the second attempt (see below). The other modes and
+corners of the final circuit are still to be run.
 
 `park` is the PRESET state, in which the PRESET follower holds every hold node at VTRIM0 through
 the closed hold switches. The slot follower, which parks CALG in the measure and hold clocks, sees
