@@ -18,34 +18,11 @@ xbufp out nb DVDD DVDD sg13_lv_pmos w=1u l=0.13u     ; output buffer
 xbufn out nb VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; output buffer
 .ends caldac_bias_down
 
-* QUIET LINE
-* The series pMOS runs in weak inversion at the replica's V_SG, so its channel resistance tracks
-* the replica current. Its well, the switch's and the dummy's sit on the core node, so no junction
-* on the filtered line has a voltage across it.
-* Until bias_ok the replica gate is tied to the core node. It then falls towards its level at
-* the replica current, so the core node never supplies more than that current. Charging the gate
-* from below instead drew nanoamperes from the core node for microseconds.
-.subckt caldac_bias_quiet core line rgate byp_n byp ok_h wsw=1u wdum=0.5u
-xrep rgate rgate core core sg13_hv_pmos w=2u l=1u          ; 133 times the series W/L, small gate
-xres line rgate core core sg13_hv_pmos w=0.3u l=20u        ; about 10 GOhm
-xtie rgate ok_h core core sg13_hv_pmos w=0.5u l=0.45u      ; replica gate to the core node until bias_ok
-xsw line byp_n core core sg13_hv_pmos w={wsw} l=0.45u      ; bypass
-xdummy line byp line core sg13_hv_pmos w={wdum} l=0.45u    ; cancels the pedestal
-.ends caldac_bias_quiet
-
 .subckt caldac_bias AVDD DVDD VSS pd_n fast bias_ok VBP VBC VCM VCMC VTRIM0 VDIVG IREF IOFF IB_OTA IB_IV
 
 * CONTROLS
 xshpd AVDD DVDD VSS pd_n on_h off_h caldac_bias_up
 xshfast AVDD DVDD VSS fast fast_h fast_n caldac_bias_up
-
-* bypass closed while fast is high and in power-down
-xbyppa byp_mid fast_h AVDD AVDD sg13_hv_pmos w=2u l=0.45u   ; NOR of fast and power-down
-xbyppb byp_n off_h byp_mid AVDD sg13_hv_pmos w=2u l=0.45u   ; NOR of fast and power-down
-xbypna byp_n fast_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u     ; NOR of fast and power-down
-xbypnb byp_n off_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u      ; NOR of fast and power-down
-xbypip byp byp_n AVDD AVDD sg13_hv_pmos w=1u l=0.45u        ; dummy drive
-xbypin byp byp_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u        ; dummy drive
 
 * CORE
 * Unit current I_B = 2.5 uA per branch. R2 / R1 sets the PTAT share so that I_B x R is flat
@@ -71,8 +48,7 @@ xampa amp_mirror core_a amp_tail AVDD sg13_hv_pmos w=8u l=2u      ; large for lo
 xampb amp_out core_b amp_tail AVDD sg13_hv_pmos w=8u l=2u         ; large for low offset
 xampma amp_mirror amp_mirror VSS VSS sg13_hv_nmos w=2u l=4u       ; load, half of xgain
 xampmb amp_out amp_mirror VSS VSS sg13_hv_nmos w=2u l=4u          ; load, half of xgain
-xampz amp_out amp_z VSS rppd w=0.5u l=77u b=0                 ; 40 kOhm zero, damps the core loop
-xampc amp_z VSS cap_cmim w=37u l=37u                              ; 2 pF dominant pole
+xampc amp_out VSS cap_cmim w=37u l=37u                            ; 2 pF dominant pole
 xgain pgate amp_out VSS VSS sg13_hv_nmos w=4u l=4u                ; twice the load at twice the current, so no offset
 xgaind pgate pgate AVDD AVDD sg13_hv_pmos w=4u l=4u               ; unit mirror input
 
@@ -93,38 +69,15 @@ xnref ngate ngate VSS VSS sg13_hv_nmos w=2u l=4u           ; 2.5 uA reference
 xib_ota IB_OTA ngate VSS VSS sg13_hv_nmos w=4u l=4u        ; 5 uA
 xib_iv IB_IV ngate VSS VSS sg13_hv_nmos w=4u l=4u          ; 5 uA
 
-* BOOST GATES
-* The boost devices are switched at their gates, so their drains never swing and their channel
-* charge stays off the core's mirror gate.
-* Each pull waits for a later edge than the pass switch it follows (ok_h, then ok_late, then
-* ok_end), so a boost gate never shorts the mirror gate to a rail.
-xbpass pboost ok_h pgate AVDD sg13_hv_pmos w=0.6u l=0.45u  ; mirror gate until bias_ok
-xbpdum pgate okb_h pgate AVDD sg13_hv_pmos w=0.3u l=0.45u  ; half-size dummy, the pass switch kicked the core by 0.4%
-xbpup pboost ok_late AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ; boost sources off after bias_ok
-xblp ok_late ok_h AVDD AVDD sg13_hv_pmos w=1u l=0.45u      ; strong, so ok_late falls only near AVDD
-xbln ok_late ok_h VSS VSS sg13_hv_nmos w=0.3u l=8u         ; weak and slow, delays the pull-up
-xbnpass nboost ok_late ngate VSS sg13_hv_nmos w=0.5u l=0.45u  ; mirror gate until bias_ok
-xbndown nboost ok_end VSS VSS sg13_hv_nmos w=0.5u l=0.45u  ; boost sinks off last
-xbep ok_end ok_late AVDD AVDD sg13_hv_pmos w=0.3u l=4u     ; weak, delays the boost sinks
-xben ok_end ok_late VSS VSS sg13_hv_nmos w=0.5u l=0.45u    ; minimum, delays the boost sinks
-
-* REPLICA CURRENT
-xnanop nano pgate AVDD AVDD sg13_hv_pmos w=0.3u l=30u      ; about 25 nA
-xnanod nano nano VSS VSS sg13_hv_nmos w=4u l=2u            ; about 0.4 nA in each replica sink
-
 * VBP
-xvbpr vbp_core vbp_core AVDD AVDD sg13_hv_pmos w=8u l=4u   ; half a MAIN at half its current
-xvbps vbp_core ngate VSS VSS sg13_hv_nmos w=4.2u l=4u      ; 5.6 uA
-
-* Until bias_ok a second replica leg, joined by one switch, doubles the leg at the same V_SG.
-* Its own diode keeps the gate charge of the copy off vbp_core when it stops.
-xvbpbs vbp_boost nboost VSS VSS sg13_hv_nmos w=4.2u l=4u   ; as xvbps
-xvbpbr vbp_boost vbp_boost AVDD AVDD sg13_hv_pmos w=8u l=4u ; as xvbpr
-xvbpbsw vbp_core ok_h vbp_boost AVDD sg13_hv_pmos w=2u l=0.45u  ; boost switch
-xvbpq vbp_core VBP vbp_rg byp_n byp ok_h caldac_bias_quiet
-xvbprs vbp_rg nano VSS VSS sg13_hv_nmos w=0.3u l=16u       ; replica sink, about 0.2 nA
-xvbpc VBP AVDD cap_cmim w=52u l=52u                        ; 4 pF to AVDD, the cell gates add 4 pF
-xvbpoff vbp_core on_h AVDD AVDD sg13_hv_pmos w=1u l=0.45u  ; cells off in power-down
+xvbpr vbp_core vbp_core AVDD AVDD sg13_hv_pmos w=16u l=4u  ; MAIN replica
+xvbps vbp_core ngate VSS VSS sg13_hv_nmos w=8.4u l=4u      ; 11.25 uA at the replica's V_DS
+xvbpf vbp_core VBP VSS rppd w=0.5u l=38u b=0               ; 20 kOhm, no more noise than the replica
+xvbpc VBP AVDD cap_cmim w=37u l=37u                        ; 2 pF to AVDD, so supply steps stay common
+xvbpsw VBP fast_n vbp_core AVDD sg13_hv_pmos w=2u l=0.45u   ; shorts the filter while fast
+xvbpd1 vbp_core fast_h vbp_core AVDD sg13_hv_pmos w=1u l=0.45u  ; half-size dummy
+xvbpd2 VBP fast_h VBP AVDD sg13_hv_pmos w=1u l=0.45u       ; half-size dummy
+xvbpoff VBP on_h AVDD AVDD sg13_hv_pmos w=1u l=0.45u       ; cells off in power-down
 
 * VBC
 * The drop across xvbcr is the V_SD of MAIN.
@@ -135,26 +88,8 @@ xvbcc VBC AVDD cap_cmim w=26u l=26u                        ; 1 pF against cascod
 xvbcoff VBC on_h AVDD AVDD sg13_hv_pmos w=1u l=0.45u       ; cascodes off in power-down
 
 * VTRIM0
-* A quarter cell under VBP and VBC feeds a quarter of IREF, with its trim gate on its own
-* output, so VTRIM0 is the trim voltage at which a cell carries IREF. The trim of a cell runs in
-* triode, which a diode-connected trim did not reproduce (119 mV off at tt). Each device of the
-* quarter cell is four of the cell's own in series, because a quarter-width MAIN carried 1.7% more
-* than a quarter and left VTRIM0 27 mV off at ff_hot.
-xtrmma trim_mid vbp_core trim_m1 AVDD sg13_hv_pmos w=15.81u l=4u ; MAIN, four in series, 1.2% narrower for the stack
-xtrmmb trim_m1 vbp_core trim_m2 AVDD sg13_hv_pmos w=15.81u l=4u  ; MAIN
-xtrmmc trim_m2 vbp_core trim_m3 AVDD sg13_hv_pmos w=15.81u l=4u  ; MAIN
-xtrmmd trim_m3 vbp_core AVDD AVDD sg13_hv_pmos w=15.81u l=4u     ; MAIN
-xtrmta trim_mid VTRIM0 trim_t1 AVDD sg13_hv_pmos w=0.6u l=6u  ; TRIM, four in series for a quarter
-xtrmtb trim_t1 VTRIM0 trim_t2 AVDD sg13_hv_pmos w=0.6u l=6u   ; TRIM
-xtrmtc trim_t2 VTRIM0 trim_t3 AVDD sg13_hv_pmos w=0.6u l=6u   ; TRIM
-xtrmtd trim_t3 VTRIM0 AVDD AVDD sg13_hv_pmos w=0.6u l=6u      ; TRIM
-xtrmca VTRIM0 VBC trim_c1 AVDD sg13_hv_pmos w=8u l=1u      ; CASC, four in series
-xtrmcb trim_c1 VBC trim_c2 AVDD sg13_hv_pmos w=8u l=1u     ; CASC
-xtrmcc trim_c2 VBC trim_c3 AVDD sg13_hv_pmos w=8u l=1u     ; CASC
-xtrmcd trim_c3 VBC trim_mid AVDD sg13_hv_pmos w=8u l=1u    ; CASC
-xtrsc VTRIM0 vcn trim_x VSS sg13_hv_nmos w=5u l=1u         ; quarter of the IREF cascode
-xtrsm trim_x iref_core trim_s VSS sg13_hv_nmos w=25u l=10u ; quarter of the IREF sink
-xtrsr trim_s VSS VSS rppd w=0.5u l=124.7u b=0              ; four times the IREF degeneration, less its end resistance
+xtrimr VTRIM0 VTRIM0 AVDD AVDD sg13_hv_pmos w=1.2u l=6u    ; two TRIMs, so the hold cap settles in time
+xtrims VTRIM0 ngate VSS VSS sg13_hv_nmos w=2u l=4u         ; 2.5 uA
 xtrimoff VTRIM0 on_h AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ; minimum, only pulls a gate node
 
 * VDIVG
@@ -178,25 +113,14 @@ xvcmr vcm_ref VSS VSS rppd w=0.5u l=1163u b=0              ; 600 kOhm
 xvcmc vcm_ref VSS cap_cmim w=10u l=10u                     ; 0.15 pF, settles within bias_ok's delay
 xcmt cm_tail ngate VSS VSS sg13_hv_nmos w=2u l=4u          ; 2.5 uA, as the VCMC buffer
 xcma cm_mirror vcm_ref cm_tail VSS sg13_hv_nmos w=4u l=1u  ; as xbufa
-xcmb cm_out vcm_buf cm_tail VSS sg13_hv_nmos w=4u l=1u     ; as xbufb
+xcmb cm_out VCM cm_tail VSS sg13_hv_nmos w=4u l=1u         ; as xbufb
 xcmma cm_mirror cm_mirror AVDD AVDD sg13_hv_pmos w=2u l=2u ; as xbufma
 xcmmb cm_out cm_mirror AVDD AVDD sg13_hv_pmos w=2u l=2u    ; as xbufmb
 xcmc cm_out VSS cap_cmim w=26u l=26u                       ; 1 pF dominant pole
-xcmf AVDD cm_out vcm_buf VSS sg13_hv_nmos w=4u l=1u        ; follower, half of xcmlf at half its current
-xcms vcm_buf ngate VSS VSS sg13_hv_nmos w=1u l=4u          ; 1.25 uA
-xcml vcm_buf VSS cap_cmim w=13u l=13u                      ; 0.25 pF, output pole well above the loop
+xcmf AVDD cm_out VCM VSS sg13_hv_nmos w=8u l=1u            ; follower
+xcms VCM ngate VSS VSS sg13_hv_nmos w=2u l=4u              ; 2.5 uA
+xcml VCM VSS cap_cmim w=18u l=18u                          ; 0.5 pF, output pole well above the loop
 xcmoff cm_out off_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u    ; follower off in power-down
-xcmbufoff vcm_buf off_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u  ; minimum, keeps a DC path
-
-* A second follower outside the loop drives the filter, because the filter capacitance on the
-* loop's own output rang for microseconds. The I-V input pair adds about 3.5 pF to VCM.
-xcmlf AVDD cm_out vcm_line VSS sg13_hv_nmos w=8u l=1u      ; as xcmf
-xcmls vcm_line ngate VSS VSS sg13_hv_nmos w=2u l=4u        ; as xcms
-xcmbs vcm_line nboost VSS VSS sg13_hv_nmos w=4u l=4u       ; triples the follower until bias_ok
-xcmq vcm_line VCM vcm_rg byp_n byp ok_h caldac_bias_quiet wsw=3u wdum=1.7u
-xcmrs vcm_rg nano VSS VSS sg13_hv_nmos w=0.3u l=16u       ; replica sink, about 0.2 nA
-xcmfc VCM VSS cap_cmim w=82u l=82u                         ; 10 pF, holds VCM against the input pair's kick
-xcmlnoff vcm_line off_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u  ; VCM to VSS through the bypass
 
 * VCMC
 xvcrp vcmc_ref pgate AVDD AVDD sg13_hv_pmos w=4u l=4u      ; unit mirror
@@ -224,17 +148,13 @@ xvcnoff vcn off_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u      ; minimum, only pulls
 xirp iref_core pgate AVDD AVDD sg13_hv_pmos w=20u l=4u     ; 12.5 uA
 xirdc iref_core vcn iref_dx VSS sg13_hv_nmos w=20u l=1u    ; same as the sink cascode
 xirdm iref_dx iref_core iref_ds VSS sg13_hv_nmos w=100u l=10u   ; same as the sink
-xirdr iref_ds iref_dr VSS rppd w=0.5u l=8.5u b=0          ; with xirdrb, same as the sink degeneration
-xirdrb iref_dr VSS VSS rppd w=0.5u l=22.5u b=0              ; shorted until bias_ok
-
-* Until bias_ok the leg runs at twice its current, and shorting most of the degeneration keeps
-* the gate near its final level.
-xirbp iref_core pboost AVDD AVDD sg13_hv_pmos w=5u l=1u     ; about 12.5 uA, small gate on the core's mirror
-xirbsh iref_dr ok_late VSS VSS sg13_hv_nmos w=4u l=0.45u   ; degeneration short, ends with the boost source
-xirq iref_core iref_gate iref_rg byp_n byp ok_h caldac_bias_quiet wsw=3u wdum=1.5u
-xirrs iref_rg nano VSS VSS sg13_hv_nmos w=0.3u l=16u       ; replica sink, about 0.2 nA
-xirc iref_gate VSS cap_cmim w=52u l=52u                    ; 4 pF, the sink gate adds 3 pF
-xiroff iref_core off_h VSS VSS sg13_hv_nmos w=1u l=0.45u   ; sink off in power-down
+xirdr iref_ds VSS VSS rppd w=0.5u l=31u b=0                ; same as the sink degeneration
+xirf iref_core iref_gate VSS rppd w=0.5u l=38u b=0         ; 20 kOhm filter
+xirc iref_gate VSS cap_cmim w=26u l=26u                    ; 1 pF, the sink gate adds 3 pF
+xirsw iref_gate fast_h iref_core VSS sg13_hv_nmos w=2u l=0.45u  ; shorts the filter while fast
+xird1 iref_core fast_n iref_core VSS sg13_hv_nmos w=1u l=0.45u  ; half-size dummy
+xird2 iref_gate fast_n iref_gate VSS sg13_hv_nmos w=1u l=0.45u  ; half-size dummy
+xiroff iref_gate off_h VSS VSS sg13_hv_nmos w=1u l=0.45u   ; pulls 4 pF of gate line
 xisc IREF vcn iref_x VSS sg13_hv_nmos w=20u l=1u           ; cascode
 xism iref_x iref_gate iref_s VSS sg13_hv_nmos w=100u l=10u ; 1000 um2 against flicker noise
 xisr iref_s VSS VSS rppd w=0.5u l=31u b=0                  ; 16 kOhm, 0.2 V
@@ -243,16 +163,13 @@ xisr iref_s VSS VSS rppd w=0.5u l=31u b=0                  ; 16 kOhm, 0.2 V
 xofp ioff_core pgate AVDD AVDD sg13_hv_pmos w=20u l=4u     ; 12.5 uA, one eighth of IOFF
 xofdc ioff_core vcn ioff_dx VSS sg13_hv_nmos w=20u l=1u    ; one eighth of the sink cascode
 xofdm ioff_dx ioff_core ioff_ds VSS sg13_hv_nmos w=20u l=10u    ; one eighth of the sink
-xofdr ioff_ds ioff_dr VSS rppd w=1u l=9u b=0                ; with xofdrb, eight times the sink degeneration
-xofdrb ioff_dr VSS VSS rppd w=1u l=53u b=0                   ; shorted until bias_ok
-
-* boost as for IREF
-xofbp ioff_core pboost AVDD AVDD sg13_hv_pmos w=5u l=1u     ; as xirbp
-xofbsh ioff_dr ok_late VSS VSS sg13_hv_nmos w=4u l=0.45u   ; degeneration short, ends with the boost source
-xofq ioff_core ioff_gate ioff_rg byp_n byp ok_h caldac_bias_quiet wsw=3u wdum=1.5u
-xofrs ioff_rg nano VSS VSS sg13_hv_nmos w=0.3u l=16u       ; replica sink, about 0.2 nA
-xofc ioff_gate VSS cap_cmim w=45u l=45u                    ; 3 pF, the sink gate adds 5 pF
-xofoff ioff_core off_h VSS VSS sg13_hv_nmos w=1u l=0.45u   ; sink off in power-down
+xofdr ioff_ds VSS VSS rppd w=1u l=62u b=0                  ; eight times the sink degeneration
+xoff ioff_core ioff_gate VSS rppd w=0.5u l=38u b=0         ; 20 kOhm filter
+xofc ioff_gate VSS cap_cmim w=26u l=26u                    ; 1 pF, the sink gate adds 5 pF
+xofsw ioff_gate fast_h ioff_core VSS sg13_hv_nmos w=2u l=0.45u  ; shorts the filter while fast
+xofd1 ioff_core fast_n ioff_core VSS sg13_hv_nmos w=1u l=0.45u  ; half-size dummy
+xofd2 ioff_gate fast_n ioff_gate VSS sg13_hv_nmos w=1u l=0.45u  ; half-size dummy
+xofoff ioff_gate off_h VSS VSS sg13_hv_nmos w=1u l=0.45u   ; pulls 6 pF of gate line
 xosc IOFF vcn ioff_x VSS sg13_hv_nmos w=160u l=1u          ; cascode
 xosm ioff_x ioff_gate ioff_s VSS sg13_hv_nmos w=160u l=10u ; 1600 um2, V_DSAT under 0.3 V
 xosr ioff_s VSS VSS rppd w=8u l=62u b=0                    ; 2 kOhm, 0.2 V, same squares as xofdr
@@ -270,13 +187,13 @@ xrunin sense_n sense run_mid VSS sg13_hv_nmos w=1u l=1u    ; NAND of sense and s
 xrunin2 run_mid supply VSS VSS sg13_hv_nmos w=1u l=1u      ; NAND of sense and supply
 xrunbp run sense_n AVDD AVDD sg13_hv_pmos w=2u l=0.45u     ; drives the delay RC
 xrunbn run sense_n VSS VSS sg13_hv_nmos w=1u l=0.45u       ; drives the delay RC
-xokr run ok_delay VSS rppd w=0.5u l=818u b=0               ; 425 kOhm
+xokr run ok_delay VSS rppd w=0.5u l=962u b=0               ; 500 kOhm
 xokc ok_delay VSS cap_cmim w=77u l=77u                     ; 8.9 pF
 xokoff ok_delay off_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u  ; minimum, discharges the delay cap
 xokip okb_h ok_delay AVDD AVDD sg13_hv_pmos w=0.5u l=1u    ; slow input, long to limit crossing current
 xokin okb_h ok_delay VSS VSS sg13_hv_nmos w=0.5u l=1u      ; slow input, long to limit crossing current
-xokbp ok_h okb_h AVDD AVDD sg13_hv_pmos w=2u l=0.45u       ; drives the boost and tie switches
-xokbn ok_h okb_h VSS VSS sg13_hv_nmos w=1u l=0.45u         ; drives the boost and tie switches
+xokbp ok_h okb_h AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u     ; minimum, drives the down shifter
+xokbn ok_h okb_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u       ; minimum, drives the down shifter
 xokdown DVDD VSS ok_h okb_h bias_ok caldac_bias_down
 
 * POWER-DOWN

@@ -18,7 +18,7 @@ xarray AVDD DVDD VSS VBP VBC CALG S CAL DIV
 xdiv AVDD DVDD VSS VDIVG DIV S d0 d1 d2 d3 d4 d5 d6 d7 caldac_div
 
 * CALIBRATION LOOP
-xota AVDD DVDD VSS pd_n fast preset wide IB_OTA CAL VCMC VTRIM0 CALG caldac_calota
+xota AVDD DVDD VSS pd_n preset wide IB_OTA CAL VCMC VTRIM0 CALG caldac_calota
 
 * OUTPUT STAGE
 xiv AVDD DVDD VSS pd_n IB_IV VCM S OUT caldac_iv

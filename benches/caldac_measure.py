@@ -160,6 +160,17 @@ def band_rms(frequency, density, low, high):
     return math.sqrt(float(np.trapezoid(density[inside] ** 2, frequency[inside])))
 
 
+def frozen_hold_term(current_density, crossover_hz, cells, r_f):
+    """Output RMS of the loop noise frozen on the hold capacitors.
+
+    Each refresh samples the loop's current noise through a first-order loop of
+    the given crossover, sqrt(S_I * pi / 2 * f_c); the on-cells hold independent
+    samples, so they add in power, and the error stays in band for a whole pass.
+    """
+    per_cell = math.sqrt(current_density ** 2 * math.pi / 2 * crossover_hz)
+    return per_cell * math.sqrt(cells) * r_f
+
+
 def rss(*terms):
     """Root sum of squares."""
     return math.sqrt(sum(term * term for term in terms))

@@ -29,26 +29,22 @@ xarray AVDD DVDD 0 VBP VBC CALG S calarray DIV
 + caldac_array
 vcalsense calarray CAL dc 0
 xdiv AVDD DVDD 0 VDIVG DIV S d0 d1 d2 d3 d4 d5 d6 d7 caldac_div
-xota AVDD DVDD 0 pd_n fast_ota preset wide IB_OTA CAL VCMC VTRIM0 CALG caldac_calota
+xota AVDD DVDD 0 pd_n preset wide IB_OTA CAL VCMC VTRIM0 CALG caldac_calota
 xiv AVDD DVDD 0 pd_n IB_IV VCM S OUT caldac_iv
 
 * LOGIC SOURCES
 * Every input is driven through 2 kOhm with 0.2 ns edges. The roles are those of code 2047 with
 * cell 0 in calibration: the spare (16) takes role 0 on S with cells 1 to 7, the feeder (15) is on
-* DIV, cells 8 to 14 dump and every divider bit is low. The bias keeps fast high throughout, and
-* the OTA's fast falls with PRESET, so that PARK follows the trim and CALG is parked there after
-* the hold, as in a rotation slot.
+* DIV, cells 8 to 14 dump and every divider bit is low.
 vhigh high_s 0 {dvdd}
 vlow low_s 0 0
 vpreset preset_s 0 pwl(0 {dvdd} {tpreset} {dvdd} {tpreset+0.2n} 0 {thold} 0 {thold+0.2n} {dvdd})
 vwide wide_s 0 pwl(0 {dvdd} {tpreset+twide} {dvdd} {tpreset+twide+0.2n} 0)
 vtrk0 trk0_s 0 pwl(0 {dvdd} {thold} {dvdd} {thold+0.2n} 0)
 vtrkrest trkrest_s 0 pwl(0 {dvdd} {tpreset} {dvdd} {tpreset+0.2n} 0)
-vfastota fast_ota_s 0 pwl(0 {dvdd} {tpreset} {dvdd} {tpreset+0.2n} 0)
 
 rpd_n high_s pd_n 2k
 rfast high_s fast 2k
-rfastota fast_ota_s fast_ota 2k
 rpreset preset_s preset 2k
 rwide wide_s wide 2k
 

@@ -1,4 +1,4 @@
-noise: idle output noise at code 2047 with cell 0 tracking in CAL
+noise: idle output noise at code 2047 with cell 0 in CAL
 
 * SUPPLIES AND LOAD
 vavdd AVDD 0 {vdd}
@@ -20,12 +20,12 @@ xarray AVDD DVDD 0 VBP VBC CALG S calarray DIV
 + caldac_array
 vcalsense calarray CAL dc 0
 xdiv AVDD DVDD 0 VDIVG DIV S d0 d1 d2 d3 d4 d5 d6 d7 caldac_div
-xota AVDD DVDD 0 pd_n pd_n preset wide IB_OTA CAL VCMC VTRIM0 CALG caldac_calota  $ fast tied high, so PARK holds VTRIM0 in the operating point
+xota AVDD DVDD 0 pd_n preset wide IB_OTA CAL VCMC VTRIM0 CALG caldac_calota
 xiv AVDD DVDD 0 pd_n IB_IV VCM S OUT caldac_iv
 
 * HELD GATES
 * With trk low the held gates have no DC path, so each is tied to CALG through 1 TOhm for the
-* operating point. The loop holds CALG at cell 0's trim, and the tie's corner (0.16 Hz with
+* operating point. The parked OTA sets them near VTRIM0, and the tie's corner (0.16 Hz with
 * 1 pF) keeps its noise and CALG's out of the band. rshunt would pull them to VSS instead.
 rtie0 xarray.xcell0.held CALG 1T
 rtie1 xarray.xcell1.held CALG 1T
@@ -54,19 +54,14 @@ iprobe_cal 0 CAL dc 0 ac 1
 * LOGIC SOURCES
 * Every input is held through 2 kOhm. The roles are those of code 2047 in rotation with cell 0
 * in CAL: the spare (16) takes role 0 on S with cells 1 to 7, the feeder (15) is on DIV, cells 8
-* to 14 dump and every divider bit is low. fast, wide and preset are low and only trk0 is high,
-* as in the tracking clocks of a rotation slot.
+* to 14 dump and every divider bit is low. fast and wide are low, preset high and every trk low,
+* as in the measure phase of a rotation slot.
 vhigh high_s 0 {dvdd}
 vlow low_s 0 0
 
 rpd_n high_s pd_n 2k
-* fast is a pulse off the supply ramp of the transient operating point, so the quiet lines charge
-* through their bypass and are released before it ends. Newton alone cannot place the lines,
-* whose only DC path is a GOhm filter carrying picoamperes.
-cfast high_s fast_s 30p
-rfastdc fast_s 0 1meg
-rfast fast_s fast 2k
-rpreset low_s preset 2k
+rfast low_s fast 2k
+rpreset high_s preset 2k
 rwide low_s wide 2k
 
 rcal0 high_s cal0 2k
@@ -106,7 +101,7 @@ rcal16 low_s cal16 2k
 rdiv15 high_s div15 2k
 rdiv16 low_s div16 2k
 
-rtrk0 high_s trk0 2k
+rtrk0 low_s trk0 2k
 rtrk1 low_s trk1 2k
 rtrk2 low_s trk2 2k
 rtrk3 low_s trk3 2k
@@ -135,25 +130,27 @@ rd7 low_s d7 2k
 
 .options reltol=1e-5 vntol=1n abstol=1f method=gear
 
+* The OTA with its pair active has no DC operating point in this deck (gmin, source stepping and
+* the transient operating point all fail), so both runs use the parked state of a measure phase.
 .control
-optran 0 0 1 50n 30u 5u
-
-* HELD GATE
-* Every source of the loop, the OTA's own included, reaches the held gate as it will be frozen
-* at the hold. This run comes first, because a second transient operating point after another
-* analysis stopped with timestep too small.
-noise v(xarray.xcell0.held) iprobe_cal dec 20 10 100meg
-setplot noise1
-wrdata noise_held.txt onoise_spectrum inoise_spectrum
-
 * OUTPUT NOISE
 * The last argument makes ngspice list every device's share of the total.
 noise v(OUT) iprobe_s dec 20 20 20k 1
-setplot noise3
+setplot noise1
 wrdata noise_out.txt onoise_spectrum inoise_spectrum
-setplot noise4
+setplot noise2
 let out_uvrms = onoise_total * 1e6
 echo transistor_uvrms = $&out_uvrms
 print all > noise_devices.txt
+
+* VCM NODE
+noise v(VCM) iprobe_s dec 20 20 20k
+setplot noise3
+wrdata noise_vcm.txt onoise_spectrum inoise_spectrum
+
+* CURRENT NOISE AT CAL FROM CELL 0, IREF AND R_CAL
+noise v(CAL,VCMC) iprobe_cal dec 20 10 1meg
+setplot noise5
+wrdata noise_cal.txt onoise_spectrum inoise_spectrum
 .endc
 .end

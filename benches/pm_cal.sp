@@ -14,11 +14,10 @@ vlow low 0 0
 vwide widesrc 0 0
 vslot slot 0 0        $ cell 0 in CAL, the spare in its role
 vpreset presetsrc 0 0 $ the PRESET state
-vfast fastsrc 0 0
 
 * BIAS AND OTA CONTROLS
 rpd high pd_n 2k
-rfast fastsrc fast 2k
+rfast low fast 2k
 rpreset presetsrc preset 2k
 rwide widesrc wide 2k
 
@@ -121,14 +120,14 @@ xarray AVDD DVDD 0 VBP VBC CALG S CAL DIV
 + trk0 trk1 trk2 trk3 trk4 trk5 trk6 trk7 trk8 trk9 trk10 trk11 trk12 trk13 trk14 trk15 trk16
 + caldac_array
 xdiv AVDD DVDD 0 VDIVG DIV S d0 d1 d2 d3 d4 d5 d6 d7 caldac_div
-xota AVDD DVDD 0 pd_n fast preset wide IB_OTA CAL VCMC VTRIM0 DRIVE CALG caldac_calota_core
+xota AVDD DVDD 0 pd_n preset wide IB_OTA CAL VCMC VTRIM0 DRIVE CALG caldac_calota_core
 xiv AVDD DVDD 0 pd_n IB_IV VCM S OUT caldac_iv
 
 * BLOCK REFERENCE
 * signoff finds a block by the name of its instance, which the core does not carry. This line
 * names caldac_calota for it, and ngspice skips it.
 .if (0)
-xblock AVDD DVDD 0 pd_n fast preset wide IB_OTA CAL VCMC VTRIM0 CALG caldac_calota
+xblock AVDD DVDD 0 pd_n preset wide IB_OTA CAL VCMC VTRIM0 CALG caldac_calota
 .endif
 
 * OPTIONS
@@ -143,97 +142,56 @@ iprobe 0 CALG dc 0 ac 0
 .control
 * Newton and source stepping fail with the calibration loop closed, and the default transient
 * operating point starts from a step and leaves the bias core in its false state near 40% of
-* I_B. A 5 us supply ramp reaches the true state, as the start-up does. Keep the 50 ns step, the
-* 20 us length and the source stepping tried first: shorter settings stopped with "timestep too
-* small" at the bias core's pnpMPA at one corner or another.
+* I_B. A 5 us supply ramp reaches the true state, as the start-up does.
 optran 0 0 1 50n 20u 5u
 
 let dvdd_v = @vhigh[dc]
 let pm_worst = 360
 let found = 1
-
-* MODES
-* burst and rotate track cell 0 with the wide and the narrow loop. park is the PRESET state, in
-* which the follower holds every hold node at VTRIM0 through the closed hold switches.
-foreach mode burst rotate park
+foreach mode burst rotate preset
   let wide = dvdd_v
   let slot = dvdd_v
-  let state = 0
-  let fast = 0
-  let keeper = 1e6
+  let preset = 0
   strcmp rotate $mode rotate
-  strcmp park $mode park
+  strcmp preset $mode preset
   if $rotate = 0
     let wide = 0
   end
-  if $park = 0
+  if $preset = 0
     let slot = 0
-    let state = dvdd_v
-    let fast = dvdd_v
-    let keeper = 1e15
+    let preset = dvdd_v
   end
   alter @vwide[dc] = $&wide
   alter @vslot[dc] = $&slot
-  alter @vpreset[dc] = $&state
-  alter @vfast[dc] = $&fast
+  alter @vpreset[dc] = $&preset
+  let keeper = 1e6
+  if $preset = 0
+    let keeper = 1e15
+  end
   foreach cell 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     alter @rkeep{$cell}[resistance] = $&keeper
   end
 
-  * The transient operating point stops with "timestep too small" at the bias core's pnpMPA at
-  * one corner or another whenever a block changes. Each mode retries with a slightly different
-  * step, and a run only counts when the bias core has reached its true state.
-  set attempt = 0
-  set settled = 0
-  while $settled = 0
-    if $attempt = 1
-      optran 0 0 1 40n 20u 5u
-    end
-    if $attempt = 2
-      optran 0 0 1 60n 20u 5u
-    end
-    if $attempt = 3
-      optran 0 0 1 50n 24u 6u
-    end
+  * voltage injection
+  alter @vprobe[acmag] = 1
+  alter @iprobe[acmag] = 0
+  ac dec 20 10 1g
+  let tv = -v(drive)/v(calg)
+  set vplot = $curplot
 
-    * voltage injection
-    alter @vprobe[acmag] = 1
-    alter @iprobe[acmag] = 0
-    ac dec 20 10 1g
-    let tv = -v(drive)/v(calg)
-    set vplot = $curplot
-    let unit = @n.xbias.xvcmp.nsg13_hv_pmos[ids]
-    set voltage_ok = 0
-    if abs(unit - 2.5e-6) < 0.5e-6
-      set voltage_ok = 1
-    end
-
-    * current injection
-    alter @vprobe[acmag] = 0
-    alter @iprobe[acmag] = 1
-    ac dec 20 10 1g
-    let unit = @n.xbias.xvcmp.nsg13_hv_pmos[ids]
-
-    * operating point check
-    * The unit mirror of the VCM leg carries I_B, 2.5 uA in the true state and about 1 uA in the
-    * false one.
-    if $voltage_ok = 1
-      if abs(unit - 2.5e-6) < 0.5e-6
-        set settled = 1
-      end
-    end
-    let next = $attempt + 1
-    set attempt = $&next
-    if $settled = 0
-      if $attempt > 3
-        echo bias core off its operating point in $mode mode
-        let found = 0
-        set settled = 1
-      end
-    end
+  * operating point check
+  * The unit mirror of the VCM leg carries I_B, 2.5 uA in the true state and about 1 uA in the
+  * false one.
+  let unit = @n.xbias.xvcmp.nsg13_hv_pmos[ids]
+  if abs(unit - 2.5e-6) > 0.5e-6
+    echo bias core off its operating point in $mode mode
+    let found = 0
   end
-  optran 0 0 1 50n 20u 5u
 
+  * current injection
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 20 10 1g
   let ip = i(vprobe)
   let ti = ip/(1-ip)
   let tv = {$vplot}.tv
@@ -252,9 +210,6 @@ foreach mode burst rotate park
     meas ac pm_{$mode}_deg find margin at=$&fc
     let pm = pm_{$mode}_deg
     if pm > -1e8
-      let fc_mhz = fc / 1e6
-      echo {$mode}_pm_deg = $&pm
-      echo {$mode}_fc_mhz = $&fc_mhz
       if pm < pm_worst
         let pm_worst = pm
       end

@@ -98,7 +98,7 @@ xarray AVDD DVDD 0 VBP VBC CALG S CAL DIV
 + trk0 trk1 trk2 trk3 trk4 trk5 trk6 trk7 trk8 trk9 trk10 trk11 trk12 trk13 trk14 trk15 trk16
 + caldac_array
 xdiv AVDD DVDD 0 VDIVG DIV S d0 d1 d2 d3 d4 d5 d6 d7 caldac_div
-xota AVDD DVDD 0 pd_n pd_n preset wide IB_OTA CAL VCMC VTRIM0 CALG caldac_calota  $ fast tied high, so PARK holds VTRIM0 in the operating point
+xota AVDD DVDD 0 pd_n preset wide IB_OTA CAL VCMC VTRIM0 CALG caldac_calota
 xiv AVDD DVDD 0 pd_n IB_IV VCM INM S OUT caldac_iv_core
 
 * BLOCK REFERENCE

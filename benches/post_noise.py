@@ -11,10 +11,9 @@ import caldac_measure as measure
 BAND = (20.0, 20e3)
 ON_CELLS = 8              # cells on S at code 2047
 REFRESH_HZ = 1 / 43e-6    # longest refresh interval of the rotation
-LOW_HZ = 1e3              # where transfers are read
-DENSITY_TO_HZ = 1e6
+CROSSOVER_HZ = 1.92e6     # wide loop, which the rotation uses too; highest of the three corners
+RF_AT_HZ = 1e3
 BLOCKS = ("xbias", "xarray", "xdiv", "xota", "xiv")
-VCM_LEG = ("xvcm", "xcm")   # devices of caldac_bias that make VCM alone
 CONTRIBUTION = re.compile(r"onoise_total_(.+?) = (\S+)$")
 
 
@@ -75,45 +74,30 @@ def block_terms(devices):
     return {block: math.sqrt(total) for block, total in power.items()}
 
 
-def vcm_leg_term(devices):
-    """Output noise of the bias devices that make VCM alone, added in power."""
-    power = 0.0
-    for name, value in devices.items():
-        parts = name.split(".")
-        if len(parts) > 3 and parts[1] == "xbias" and parts[2].startswith(VCM_LEG):
-            power += value * value
-    return math.sqrt(power)
-
-
 # NOISE ESTIMATE
 def noise_terms(folder):
-    """Each term of the output noise in Vrms, from the two .noise runs of the deck."""
+    """Each term of the output noise in Vrms, from the three .noise runs of the deck."""
     folder = pathlib.Path(folder)
     out = measure.read_wrdata(folder / "noise_out.txt", ["onoise", "inoise"])
-    held = measure.read_wrdata(folder / "noise_held.txt", ["onoise", "inoise"])
-    devices = device_contributions(folder / "noise_devices.txt")
-    blocks = block_terms(devices)
+    vcm = measure.read_wrdata(folder / "noise_vcm.txt", ["onoise", "inoise"])
+    cal = measure.read_wrdata(folder / "noise_cal.txt", ["onoise", "inoise"])
+    blocks = block_terms(device_contributions(folder / "noise_devices.txt"))
 
     # transimpedance from S to OUT
-    r_f = value_at(out["time"], out["onoise"] / out["inoise"], LOW_HZ)
+    r_f = value_at(out["time"], out["onoise"] / out["inoise"], RF_AT_HZ)
 
-    # the VCM leg's own devices, and the rest of the bias (core and the other lines)
-    vcm_term = vcm_leg_term(devices)
+    # VCM reaches OUT one to one, and the other bias lines make up the rest of the bias's share
+    vcm_term = measure.band_rms(vcm["time"], vcm["onoise"], *BAND)
     lines = math.sqrt(max(blocks["xbias"] ** 2 - vcm_term ** 2, 0.0))
 
-    # held gate per ampere at CAL, so a held-gate noise reads as a cell current error
-    frequency = held["time"]
-    gate_per_amp = value_at(frequency, held["onoise"] / held["inoise"], LOW_HZ)
-
     # tracked by every on-cell at once
-    # The held gate follows cell 0's own noise too, which overstates this term, because
-    # calibration removes a cell's own noise below the refresh rate.
-    tracked = ON_CELLS * measure.band_rms(frequency, held["onoise"], *BAND) / gate_per_amp * r_f
+    # The density at CAL holds cell 0's own noise as well as IREF's and R_cal's, which
+    # overstates this term, because calibration removes a cell's own noise below the refresh rate.
+    tracked = ON_CELLS * measure.band_rms(cal["time"], cal["inoise"], *BAND) * r_f
 
     # frozen at each refresh, independent per cell
-    frozen = measure.band_rms(frequency, held["onoise"], REFRESH_HZ, frequency[-1]) / gate_per_amp
-    hold = math.sqrt(ON_CELLS) * frozen * r_f
-    density = band_density(frequency, held["inoise"], REFRESH_HZ, DENSITY_TO_HZ)
+    density = band_density(cal["time"], cal["inoise"], REFRESH_HZ, CROSSOVER_HZ)
+    hold = measure.frozen_hold_term(density, CROSSOVER_HZ, ON_CELLS, r_f)
 
     transistors = measure.band_rms(out["time"], out["onoise"], *BAND)
     return {
@@ -144,6 +128,7 @@ def main():
         print(f"{block[1:]}_uvrms = {terms['blocks'][block] * 1e6:.4g}")
     print(f"tracked_uvrms = {terms['tracked'] * 1e6:.4g}")
     print(f"hold_uvrms = {terms['hold'] * 1e6:.4g}")
+    print(f"hold_crossover_mhz = {CROSSOVER_HZ / 1e6:.4g}")
     print(f"r_f_kohm = {terms['r_f'] / 1e3:.5g}")
     print(f"cal_density_pa = {terms['density'] * 1e12:.4g}")
     print(f"noise_uvrms = {terms['total'] * 1e6:.4g}")

@@ -11,7 +11,7 @@ caldac spread bench: burst and one rotation pass at code 2047, CAL read in every
 * A kit rppd of R_cal's geometry carries 1 uA, so the post script reads R_cal at
 * the corner without probing inside the OTA.
 irrep 0 rrep 1u
-xrrep rrep 0 0 rppd w=0.5u l=76.5u b=0
+xrrep rrep 0 0 rppd w=1u l=38.3u b=0
 
 * SUPPLIES AND LOAD
 * The 1.5 V return has the 10 Ohm of a real reference. An ideal one stalled a

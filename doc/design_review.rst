@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who read only the
 specification, the locked limits and the plan and worked concrete cases through it by hand.
-A second reading of the plan added two cases (C1 and C2), and the revision that followed the
-first whole-converter runs was reviewed the same way (R11 to R15). Each row below names the failing
+A second reading of the plan added two cases (C1 and C2). Each row below names the failing
 case, how much it matters, what the design does about it and the run that exercises it.
 
 .. list-table::
@@ -20,8 +19,8 @@ case, how much it matters, what the design does about it and the run that exerci
      - A fixed 20-clock START let the first cells trim against filtered bias lines that were
        still about 1% off, and after a slow supply ramp the burst ran before the bias existed.
      - blocks wake, cal_spread, function
-     - START waits for ``bias_ok``. While ``fast`` is high the filters of the quiet lines are
-       bypassed, so the core drives the lines directly until the burst starts.
+     - START waits for ``bias_ok``. While ``fast`` is high the filter resistors of VBP and of the
+       IREF and IOFF gates are shorted, so the core drives the lines directly.
      - startup bench (enable and 10 us AVDD ramp), top bench (wake)
    * - R2
      - Wake taken at CODE 4095 sends every cell to DUMP, so OUT cannot show a bad trim and a
@@ -48,8 +47,7 @@ case, how much it matters, what the design does about it and the run that exerci
      - In the measure clock the OTA ran open loop and railed CALG, so the hold node stepped by
        several percent when tracking began.
      - blocks cal_spread, wake
-     - The OTA follows PARK by ``preset`` whenever ``trk`` is low: VTRIM0 during PRESET, which
-       lasts 12 clocks, and the last trim in the burst and the rotation.
+     - The OTA is parked at VTRIM0 by ``preset`` whenever ``trk`` is low, and PRESET lasts 8 clocks.
      - spread bench (burst and pass readouts), top bench
    * - R6
      - R_cal returned calibration current into VCM, the I-V reference, which pulled OUT during
@@ -69,8 +67,8 @@ case, how much it matters, what the design does about it and the run that exerci
      - At default tolerances the solver error on OUT and on a hold node exceeds the droop,
        spread and linearity figures.
      - loses CI time
-     - The top and spread benches set reltol 1e-4 with KLU, chosen from runs with reltol halved,
-       and the droop bench reltol 1e-6. Level shifters have six devices.
+     - The top and spread benches set reltol 1e-4 with KLU and a 20 ns print step, chosen from
+       runs with reltol halved, and the droop bench reltol 1e-6. Level shifters have six devices.
      - README CPU table, doc/notes/bench-tolerances.md
    * - R9
      - The divider's common gate had no bias, so at VSS its branches to S ran in triode and
@@ -89,10 +87,10 @@ case, how much it matters, what the design does about it and the run that exerci
        tracking clocks at 0.5 MHz leave 4.6% of the 3% preset error. A spread run that reads
        each cell before its first rotation refresh would not see it.
      - blocks cal_spread
-     - A mode change inside the slot left a 0.14% step, so the first cut ran the whole rotation
-       wide. PARK now starts each refresh from the last trim, and the rotation runs the narrow
-       loop for the whole slot. The spread bench reads each cell in the hold clock of its
-       rotation slot.
+     - The first fix (wide loop for four tracking clocks, narrow for the last two) left a 0.14%
+       step from the OTA's mode change, so every tracking clock of a rotation slot now uses the
+       wide loop, as in the burst. The spread bench reads each cell in the hold clock of its
+       first rotation slot, after the refresh, and judges cal_spread on those readouts.
      - spread bench (rotation hold readouts), top bench (drift of the code-0 level after READY)
    * - C2
      - Separate fast replicas left IOFF and IREF at the replicas' level, and after READY the
@@ -102,43 +100,3 @@ case, how much it matters, what the design does about it and the run that exerci
        so the lines sit at the core's level before and after READY.
      - top bench (wake). A mismatch run comparing the lines at READY with their DC level is
        not built yet (signoff/pending).
-   * - R11
-     - One pole at 15.9 Hz, from 1 GOhm into 10 pF, cuts the flicker noise that VCM carries from
-       the core by only about five over the audio band, so VCM alone stays near 80 uV.
-     - blocks noise
-     - VCM and the other three quiet lines (VBP, the IREF and IOFF sink gates) are filtered at
-       3.5 Hz or lower at the corner of lowest resistance, mostly with capacitance, behind a
-       weak-inversion pMOS held by a replica.
-     - noise bench at every corner, which prints the VCM and line terms beside the total
-   * - R12
-     - With 10 pF or more on each line and only the line's own leg to charge it, the IOFF gate
-       needs about 4 us to reach 0.02%, so bias_ok comes near 5.5 us and wake near 26 us.
-     - blocks wake at ss_cold
-     - The line legs run boosted until bias_ok, the lines then settle through their own legs
-       during a PRESET of 12 clocks with ``fast`` still high, and ``fast`` falls as the burst
-       starts, so the burst trims out the release steps of VBP and IREF.
-     - startup bench (each line's distance from its DC value after ``fast`` falls), top bench
-       (wake)
-   * - R13
-     - Leakage into a GOhm filter node at 85 C (bypass switch, dummy, power-down pull-down)
-       offsets the IREF gate by millivolts, which moves the full scale by about 2% and which a
-       70 us transient cannot show.
-     - blocks swing at ff_hot on silicon
-     - The filtered node carries only gates, the filter and the bypass, whose junctions sit at
-       the line's own level when open. Power-down acts on the core's side with the bypass closed.
-     - startup bench (leakage offset of each line from DC points with ``fast`` high and low)
-   * - R14
-     - R_cal of 10 kOhm and the main device put the current noise at CAL near 2 pA/rtHz, so
-       the frozen hold term stays above 40 uV even at a 0.5 MHz crossover.
-     - loses noise margin
-     - R_cal is about 40 kOhm with CAL under 0.5 pF, the rotation runs the narrow loop only,
-       and PARK starts every refresh from the last trim, so a narrow loop settles in a slot.
-     - noise bench (CAL density and hold term), pm_cal bench (rotation crossover), spread bench
-   * - R15
-     - At about 2300 CPU seconds per long run the whole check does not fit two hours on a
-       machine with two cores.
-     - costs CI time
-     - The long decks run at reltol 1e-4 with KLU and a 20 ns print step (recorded against a
-       halved reltol), the top deck stops once its last code has settled and the spread deck
-       after one rotation pass.
-     - README CPU table, doc/notes/bench-tolerances.md

@@ -202,6 +202,11 @@ def test_band_rms_empty_band_fails():
         measure.band_rms(np.array([1.0, 2.0]), np.array([1.0, 1.0]), 20, 20e3)
 
 
+def test_frozen_hold_term_known_answer():
+    # 1 pA/rtHz at 0.5 MHz: 0.8862 nA per cell, times sqrt(8) and 10.25 kOhm
+    assert measure.frozen_hold_term(1e-12, 0.5e6, 8, 10.25e3) == pytest.approx(25.69e-6, rel=1e-3)
+
+
 def test_rss():
     assert measure.rss(3, 4) == pytest.approx(5)
 

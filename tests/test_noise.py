@@ -15,11 +15,12 @@ CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 def _run_folder(tmp_path):
     shutil.copy(CASES / "noise_out_white.txt", tmp_path / "noise_out.txt")
+    shutil.copy(CASES / "noise_cal_white.txt", tmp_path / "noise_cal.txt")
     shutil.copy(CASES / "noise_devices.txt", tmp_path / "noise_devices.txt")
-    # held gate white at 0.3 uV/rtHz up to 1 MHz, 300 kOhm of gate per ampere at CAL
-    frequency = np.logspace(1, 6, 101)
-    gate = np.full_like(frequency, 3e-7)
-    np.savetxt(tmp_path / "noise_held.txt", np.column_stack([frequency, gate, frequency, gate / 3e5]))
+    # VCM white at 20 nV/rtHz on the output run's frequencies
+    frequency = np.loadtxt(CASES / "noise_out_white.txt")[:, 0]
+    density = np.full_like(frequency, 2e-8)
+    np.savetxt(tmp_path / "noise_vcm.txt", np.column_stack([frequency, density, frequency, density]))
     return tmp_path
 
 
@@ -60,26 +61,25 @@ def test_noise_terms_of_white_spectra(tmp_path):
     band = 20e3 - 20
     assert terms["r_f"] == pytest.approx(10e3, rel=1e-6)
     assert terms["transistors"] == pytest.approx(1e-6 * math.sqrt(band), rel=1e-6)
-    # 1 pA/rtHz at CAL, eight cells coherent over the band
-    assert terms["density"] == pytest.approx(1e-12, rel=1e-6)
-    # the run's points inside the band are 22.39 Hz to 19.95 kHz
-    assert terms["tracked"] == pytest.approx(8 * 1e-12 * math.sqrt(19952.6 - 22.39) * 10e3, rel=1e-4)
-    # eight cells independent, from the first point above the refresh rate (25.12 kHz) to 1 MHz
-    hold = 1e-12 * math.sqrt(1e6 - 25118.9) * math.sqrt(8) * 10e3
-    assert terms["hold"] == pytest.approx(hold, rel=1e-4)
+    assert terms["density"] == pytest.approx(2e-12, rel=1e-6)
+    # eight cells coherent, from the CAL density over 22.4 Hz to 19.95 kHz
+    assert terms["tracked"] == pytest.approx(8 * 2e-12 * math.sqrt(19952.6 - 22.39) * 10e3, rel=1e-3)
+    # eight cells independent
+    hold = 2e-12 * math.sqrt(math.pi / 2 * post_noise.CROSSOVER_HZ) * math.sqrt(8) * 10e3
+    assert terms["hold"] == pytest.approx(hold, rel=1e-6)
     assert terms["total"] == pytest.approx(
         math.sqrt(terms["transistors"] ** 2 + terms["tracked"] ** 2 + hold ** 2), rel=1e-9)
-    # the VCM leg's 4 uV, and the rest of the bias's 5 uV
-    assert terms["vcm"] == pytest.approx(4e-6, rel=1e-6)
-    assert terms["lines"] == pytest.approx(3e-6, rel=1e-6)
+    # VCM at 20 nV/rtHz over the band, and the rest of the bias's 5 uV
+    assert terms["vcm"] == pytest.approx(2e-8 * math.sqrt(band), rel=1e-6)
+    assert terms["lines"] == pytest.approx(math.sqrt(25e-12 - terms["vcm"] ** 2), rel=1e-6)
 
 
 # DEVICE CONTRIBUTIONS
 def test_device_contributions_leave_out_the_parts():
     devices = post_noise.device_contributions(CASES / "noise_devices.txt")
-    assert sorted(devices) == ["n.xarray.xcell0.xmain.nsg13_hv_pmos", "n.xbias.xcmq.xres.nr1",
-                               "n.xbias.xcore.nsg13_hv_pmos", "n.xiv.xcore.xrf.nr1", "rload"]
-    assert devices["n.xbias.xcmq.xres.nr1"] == pytest.approx(4e-6)
+    assert sorted(devices) == ["n.xarray.xcell0.xmain.nsg13_hv_pmos", "n.xbias.xcore.nsg13_hv_pmos",
+                               "n.xbias.xline.nr1", "n.xiv.xcore.xrf.nr1", "rload"]
+    assert devices["n.xbias.xline.nr1"] == pytest.approx(4e-6)
 
 
 def test_block_terms_add_in_power():
@@ -89,12 +89,6 @@ def test_block_terms_add_in_power():
     assert blocks["xiv"] == pytest.approx(2e-6)
     assert blocks["bench"] == pytest.approx(1e-6)
     assert blocks["xdiv"] == 0
-
-
-def test_vcm_leg_takes_the_bias_devices_of_vcm_alone():
-    devices = {"n.xbias.xcmq.xres.nr1": 3e-6, "n.xbias.xvcmr.nr1": 4e-6,
-               "n.xbias.xcore.nsg13_hv_pmos": 1e-3, "n.xota.xcore.xcmf.nsg13_hv_nmos": 1e-3}
-    assert post_noise.vcm_leg_term(devices) == pytest.approx(5e-6)
 
 
 def test_device_contributions_missing_file_fails(tmp_path):
@@ -124,7 +118,7 @@ def test_noise_terms_missing_run_fails(tmp_path):
 
 def test_noise_terms_garbled_run_fails(tmp_path):
     folder = _run_folder(tmp_path)
-    shutil.copy(CASES / "garbled_wave.txt", folder / "noise_held.txt")
+    shutil.copy(CASES / "garbled_wave.txt", folder / "noise_cal.txt")
     with pytest.raises(measure.MeasureError):
         post_noise.noise_terms(folder)
 
@@ -144,8 +138,7 @@ def test_main_prints_total(tmp_path, monkeypatch, capsys):
     assert any("estimate" in line for line in lines)
     total = [line for line in lines if line.startswith("noise_uvrms =")]
     assert len(total) == 1
-    # transistors 141.35 uV, tracked 11.30 uV, hold 1 pA/rtHz to 1 MHz, eight cells, 10 kOhm
-    tracked = 8 * 1e-12 * math.sqrt(19952.6 - 22.39) * 10e3 * 1e6
-    hold = 1e-12 * math.sqrt((1e6 - 25118.9) * 8) * 10e3 * 1e6
+    # transistors 141.35 uV, tracked 22.61 uV, hold 2 pA/rtHz at the crossover, eight cells, 10 kOhm
+    hold = 2e-12 * math.sqrt(math.pi / 2 * post_noise.CROSSOVER_HZ * 8) * 10e3 * 1e6
     assert float(total[0].split("=")[1]) == pytest.approx(
-        math.sqrt(141.35 ** 2 + tracked ** 2 + hold ** 2), rel=2e-3)
+        math.sqrt(141.35 ** 2 + 22.61 ** 2 + hold ** 2), rel=2e-3)

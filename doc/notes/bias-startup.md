@@ -9,7 +9,7 @@ voltage line is I_B through rppd, so VCM, VCMC and IREF x R_f stay flat over tem
 Start-up and bias_ok share one detector. A unit mirror copy drives `sense` against a 3 MOhm
 high-ohmic resistor. While the core is dead, `sense` is low and a long pMOS lifts the amplifier
 output. Once the copy carries about a sixth of I_B, `sense` goes high and the kick stops. `run` is
-`sense` and a supply detector (AVDD above about 2.7 V). bias_ok follows `run` through a 425 kOhm,
+`sense` and a supply detector (AVDD above about 2.7 V). bias_ok follows `run` through a 500 kOhm,
 8.9 pF delay.
 
 ## Failures met on the way
@@ -42,23 +42,23 @@ All figures below come from the schematic, in `benches/startup.sp` or scratch co
 
 ## Open issues
 
-- **bias_ok window over corners.** The first cut's RC delay spread by about 25% between ff_hot
-  and ss_cold while its lines took about 2.6 us at every corner, so no fixed delay met both
-  limits. The lines now settle during PRESET with `fast` still high (doc/notes/bias-quiet-lines.md),
-  so bias_ok only has to follow the core. With the core damped and the delay at 425 kOhm, the
-  startup bench (schematic) gives:
+- **bias_ok window over corners.** Instance 1 of the startup bench gives the following figures.
 
-  | corner | core within 0.02% (us) | bias_ok (us) |
+  | corner | lines settled (us) | bias_ok (us) |
   |---|---|---|
-  | tt | 1.58 | 2.35 |
-  | ss_cold | 1.93 | 2.93 |
-  | ff_hot | 1.68 | 1.89 |
+  | tt | 2.63 | 2.76 |
+  | ss_cold | not printed | 3.42 |
+  | ff_hot | 2.62 | 2.22 |
 
-  ff_hot keeps only 0.2 us between the two.
+  An RC delay spreads by about 25% between ff_hot and ss_cold, while the lines take about 2.6 us
+  at every corner. A fixed delay therefore cannot meet both limits. The lines must settle by about
+  1.8 us, or bias_ok must sense settling directly, for example by comparing each filtered gate with
+  its core node.
 - **VDIVG at ss_cold.** The follower's gate must sit at 1.95 V plus a body-affected nMOS Vgs, about
   2.95 V. That leaves no headroom for its mirror at AVDD = 3.0 V, so DIV reads 1.70 V at ss_cold
   against 1.91 V at tt.
-- **Budget.** The bias draws 74.7 uA at tt, 67.6 uA at ss_cold and 82.8 uA at ff_hot (startup
-  bench), against 75 uA in the plan.
+- **Budget.** The bias draws 73 uA at tt, against about 60 uA in the plan. Most of it goes to the
+  IREF and IOFF diodes (12.5 uA each) and the VBP replica (11.25 uA). These are sized for settling
+  within the bias_ok window.
 - **bias_ok in a supply ramp** rises about 1 us before the 10 us ramp ends at tt, at about 3.1 V.
   The lines are in regulation there but still move with AVDD.
