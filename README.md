@@ -42,40 +42,40 @@ spread while every cell is refreshed well within 50 us.
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet). Runs named A are `signoff sim`
-runs of commit bc9a579, the current design. Run B is the whole `.ci/run` of commit 6e979d1, before
-VCM was buffered and the I-V Miller capacitors were raised. Rows with no value at ff_hot stop
-there because the whole-converter operating point fails at the bias core. Every unmet row is on
-`signoff/pending`.
+All figures come from the schematic (no layout is drawn yet). Run D is the whole `.ci/run` of
+commit fc32d91 in a fresh clone with an empty HOME on 8 cores, which differs from the final commit
+only in documents and `signoff/pending`. Every unmet row is on `signoff/pending`.
 
 | row | limit | corners | figure | status | source | run |
 |---|---|---|---|---|---|---|
-| function_tt | at most 0.5 LSB | tt | 0.067 LSB | met | schematic | A |
-| function | at most 0.5 LSB | all | tt 0.067, ss_cold 0.016, ff_hot no value | open | schematic | A |
-| swing | at least 2.0 Vpp | all | tt 2.040, ss_cold 2.028, ff_hot no value | open | schematic | A |
-| wake | at most 25 us | all | tt 40.7, ss_cold 40.2, ff_hot no value | missed | schematic | A |
-| wake_fast (stretch) | at most 15 us | all | as wake | missed | schematic | A |
+| function_tt | at most 0.5 LSB | tt | 0.068 LSB | met | schematic | D |
+| function | at most 0.5 LSB | all | tt 0.068, ss_cold 0.016, ff_hot 0.110 | met | schematic | D |
+| swing | at least 2.0 Vpp | all | tt 2.040, ss_cold 2.028, ff_hot 2.048 | met | schematic | D |
+| wake | at most 25 us | all | tt 40.7, ss_cold 40.2, ff_hot no figure (code 0 still 0.60 LSB off at 45.6 us) | missed | schematic | D |
+| wake_fast (stretch) | at most 15 us | all | as wake | missed | schematic | D |
 | refresh | at most 50 us | tt | logic bench not built | open | | |
-| cal_spread | at most 0.06 % | ss_cold, ff_hot | ss_cold 0.0039 to 0.0055 (3 samples), ff_hot no value | open | schematic | A |
-| uncal_spread (printed) | none | ss_cold, ff_hot | ss_cold 0.19 to 0.24 % | printed | schematic | A |
-| droop | at most 0.03 % | ff_hot | 0.00112 % | met | schematic | A |
-| pm_iv | at least 55 deg | all | tt 65.9, ss_cold 71.2, ff_hot 59.2 | met | schematic | A |
-| pm_cal | at least 55 deg | all | tt 60.8, ss_cold 63.0, ff_hot 59.7 | met | schematic | A |
-| bias_start | at most 5 us | all | tt 1.78, ss_cold 1.89, ff_hot no figure | open | schematic | A |
-| noise (estimate) | at most 60 uVrms | all | tt 538, ss_cold 518, ff_hot no value | missed | schematic | A |
-| power_active | at most 3.0 mW | tt | 2.05 mW (logic 0.041 mW from OpenSTA) | met | schematic | A |
-| power_down | at most 5 uA | all, 85 C | no value: tt and ss_cold stop at 2.1 us and 3.3 us with timestep too small (0.67 uA at tt with the earlier bias, see below) | open | schematic | C |
+| cal_spread | at most 0.06 % | ss_cold, ff_hot | ss_cold 0.024 to 0.037 (3 samples), ff_hot 0.054 (samples 2 and 3), sample 1 stopped early | open | schematic | D |
+| uncal_spread (printed) | none | ss_cold, ff_hot | ss_cold 0.19 to 0.25 %, ff_hot 0.18 to 0.21 % | printed | schematic | D |
+| droop | at most 0.03 % | ff_hot | 0.00112 % | met | schematic | D |
+| pm_iv | at least 55 deg | all | tt 65.9, ss_cold 71.2, ff_hot 59.2 | met | schematic | D |
+| pm_cal | at least 55 deg | all | tt 60.8, ss_cold 63.0, ff_hot 59.7 | met | schematic | D |
+| bias_start | at most 5 us | all | tt 1.78, ss_cold 1.89, ff_hot no figure (bias_ok before the lines) | open | schematic | D |
+| noise (estimate) | at most 60 uVrms | all | tt 538, ss_cold 518, ff_hot no value (operating point) | missed | schematic | D |
+| power_active | at most 3.0 mW | tt | 2.05 mW (logic 0.042 mW from OpenSTA) | met | schematic | D |
+| power_down | at most 5 uA | all, 85 C | no value: tt, ss_cold and ff_hot stop at 2.1, 3.3 and 7.7 us with timestep too small | open | schematic | D |
 | sndr | at least 68 dB | all | model not built | open | | |
 | sfdr (stretch) | at least 80 dB | all | model not built | open | | |
 | model_agree | at most 0.5 LSB | all | model not built | open | | |
 | logic_bench, logic_reset | 0 | tt | logic bench not built | open | | |
 | flow_violations, flow_setup, flow_hold | 0 | tt | flow not built | open | | |
 
-Outside signoff, the power-down deck of run B (before VCM was buffered) ran to completion in
-plain ngspice at tt and 85 C and gave 0.67 uA (0.017 uA converter, 0.658 uA sequencer cells), in
-2980 s of CPU time. Run C is the whole `.ci/run` of the final commit; at the time of writing its
-power-down runs had reached the state given in the table. The
-planted fault (I-V Miller capacitors left out) is caught by pm_iv at every corner in run B.
+The top bench now reaches ff_hot, where the first cut's operating point failed: the looser
+tolerances with KLU (doc/notes/bench-tolerances.md) let its transient start. The planted fault
+(I-V Miller capacitors left out) is caught by pm_iv at every corner in run D.
+
+A revision with filtered bias lines, a parked narrow rotation loop and a 12-clock PRESET was
+simulated but is not in this design, because it moved linearity at tt to 2.44 LSB and the noise
+estimate it gave was still 167.5 uVrms (doc/notes/quiet-lines-integration.md).
 
 ## Blocks
 
@@ -117,20 +117,22 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 
 ## CPU time
 
-Each ngspice run uses one thread, so the wall time of a run is close to its CPU time. The times
-below are the wall times of the runs in run B, where eight runs shared the eight cores.
+Each ngspice run uses one thread. The top and spread decks run at reltol 1e-4 with KLU and a
+20 ns print step, chosen from runs with reltol halved (doc/notes/bench-tolerances.md). The times
+below are the wall times of run D, in which eight or nine runs shared the eight cores, so they are
+close to each run's CPU time.
 
-| bench | deck length | seconds at tt |
-|---|---|---|
-| top | 67.7 us transient | 2288 |
-| spread (one sample, ss_cold) | 70 us transient | 2279 to 2330 |
-| pdown | 29.2 us transient with 5300 cell transistors | 2980 (plain ngspice, before VCM was buffered) |
-| noise | two .noise runs | 45 |
-| pm_iv | six AC runs | 112 |
-| pm_cal | six AC runs | 194 |
-| droop (ff_hot) | 60 us transient | 171 |
-| startup | two transients | 79 |
+| bench | deck length | seconds at tt | budget |
+|---|---|---|---|
+| top | 67.7 us transient | 773 (ss_cold 779, ff_hot 809) | 900 |
+| spread (one sample) | 47 us transient | 553 to 581 at ss_cold, 632 to 641 at ff_hot | 900 |
+| pdown | 29.2 us transient with 5300 cell transistors | stops with timestep too small (292 s at tt, 394 s at ss_cold, 1391 s at ff_hot) | 600 |
+| noise | three .noise runs | 34 (ss_cold 218, ff_hot 536 before its operating point fails) | 120 |
+| pm_iv | six AC runs | 56 | 120 |
+| pm_cal | six AC runs | 125 | 120 |
+| droop (ff_hot) | 60 us transient | 95 | 120 |
+| startup | two transients | 49 | 120 |
 
-The whole `.ci/run` of run B took 40 minutes of wall time on 8 cores. In it the ff_hot runs of
-top and spread stopped at their operating point within a minute and pdown stopped at its time-out,
-so a run in which every corner completes will take longer.
+The whole `.ci/run` of run D took 40 minutes of wall time on 8 cores. The pdown run at ff_hot,
+which stops at 7.65 us after 1391 s, sets that length. pm_cal is 5 s over its budget at tt and
+17 s at ss_cold.
