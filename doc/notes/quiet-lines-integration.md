@@ -23,9 +23,13 @@ the branch rev2-wip with their own notes.
   cells are trimmed during that move and hold 38 mV below the later cells. The same run at reltol
   1e-5 gives the same move, so it is not a solver artefact. The filter's series pMOS is still off
   then: its replica gate is released at bias_ok and slews down at about 16 mV/us on a nanoampere,
-  so it sits only 20 to 80 mV below the core for the first 10 us, and VBP floats. Fix to try:
-  settle the replica gate before `fast` falls (more replica current until bias_ok) and find what
-  moves the 20 fC off VBP during the first two slots.
+  so it sits only 20 to 80 mV below the core for the first 10 us, and VBP floats. In a scratch
+  copy with VBP's bypass held closed, the core node itself dips 0.6 mV during the first two slots
+  and recovers within 1.5 us, and the first three trims still differ by 10 mV. Something in those
+  slots draws about 20 fC from the VBP line, which the open filter never returns. The hold nodes
+  also start the burst 0.32 V below VTRIM0, because the 1 uA PRESET follower cannot slew 17 pF
+  in 12 clocks, so every first trim moves by about 0.35 V. Fixes to try: a PRESET follower that
+  reaches VTRIM0, a replica gate settled before `fast` falls, and the source of the 20 fC.
 - **The OTA's own low-frequency noise is tracked.** A held-gate `.noise` run with cell 0 tracking
   gives a tracked term of 138 uV at tt (it counts cell 0's own noise too, so it overstates), where
   the parked-state deck saw no OTA noise at all. Every
