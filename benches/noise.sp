@@ -131,7 +131,7 @@ rd7 low_s d7 2k
 .options reltol=1e-5 vntol=1n abstol=1f method=gear
 
 * The OTA with its pair active has no DC operating point in this deck (gmin, source stepping and
-* the transient operating point all fail), so both runs use the parked state of a measure phase.
+* the transient operating point all fail), so every run uses the parked state of a measure phase.
 .control
 * OUTPUT NOISE
 * The last argument makes ngspice list every device's share of the total.

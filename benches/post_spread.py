@@ -40,6 +40,7 @@ def main():
     worst = float(np.max(np.abs(np.array(calibrated) - np.mean(calibrated))))
     print(f"cal_worst_cell_pct = {worst / r_cal / UNIT_CURRENT * 100:.5f}")
 
+
 if __name__ == "__main__":
     try:
         main()

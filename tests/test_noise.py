@@ -138,7 +138,6 @@ def test_main_prints_total(tmp_path, monkeypatch, capsys):
     assert any("estimate" in line for line in lines)
     total = [line for line in lines if line.startswith("noise_uvrms =")]
     assert len(total) == 1
-    # transistors 141.35 uV, tracked 22.61 uV, hold 2 pA/rtHz at the crossover, eight cells, 10 kOhm
-    hold = 2e-12 * math.sqrt(math.pi / 2 * post_noise.CROSSOVER_HZ * 8) * 10e3 * 1e6
+    # hold term: 2 pA/rtHz at 1.92 MHz, eight cells, 10 kOhm
     assert float(total[0].split("=")[1]) == pytest.approx(
-        math.sqrt(141.35 ** 2 + 22.61 ** 2 + hold ** 2), rel=2e-3)
+        math.sqrt(141.35 ** 2 + 22.61 ** 2 + 98.24 ** 2), rel=2e-3)
