@@ -44,7 +44,9 @@ spread while every cell is refreshed well within 50 us.
 
 All figures come from the schematic (no layout is drawn yet). Run D is the whole `.ci/run` of
 commit fc32d91 in a fresh clone with an empty HOME on 8 cores, which differs from the final commit
-only in documents and `signoff/pending`. Every unmet row is on `signoff/pending`.
+only in documents and `signoff/pending`. Run E, the whole `.ci/run` of commit 26ae1ac in a fresh
+clone, gave the same figures and SIGNOFF OPEN in 45 minutes. Every unmet row is on
+`signoff/pending`.
 
 | row | limit | corners | figure | status | source | run |
 |---|---|---|---|---|---|---|
