@@ -88,8 +88,16 @@ xvbcc VBC AVDD cap_cmim w=26u l=26u                        ; 1 pF against cascod
 xvbcoff VBC on_h AVDD AVDD sg13_hv_pmos w=1u l=0.45u       ; cascodes off in power-down
 
 * VTRIM0
-xtrimr VTRIM0 VTRIM0 AVDD AVDD sg13_hv_pmos w=1.2u l=6u    ; two TRIMs, so the hold cap settles in time
-xtrims VTRIM0 ngate VSS VSS sg13_hv_nmos w=2u l=4u         ; 2.5 uA
+* A whole cell whose trim gate closes the loop through its cascode, so VTRIM0 is the trim gate at
+* which main and trim together carry IREF at the cell's own V_DS, at every corner. The copy is
+* full size because the trim's gm is low: a half-width trim read 68 mV high, and 1% of current
+* error is 30 mV.
+xtrimm trim_mid VBP AVDD AVDD sg13_hv_pmos w=16u l=4u      ; MAIN
+xtrimt trim_mid VTRIM0 AVDD AVDD sg13_hv_pmos w=0.6u l=6u  ; TRIM
+xtrimc VTRIM0 VBC trim_mid AVDD sg13_hv_pmos w=8u l=1u     ; CASC
+xtrisc VTRIM0 vcn trim_x VSS sg13_hv_nmos w=20u l=1u       ; as the IREF cascode
+xtrism trim_x iref_gate trim_s VSS sg13_hv_nmos w=100u l=10u ; as the IREF sink, 12.5 uA
+xtrisr trim_s VSS VSS rppd w=0.5u l=31u b=0                ; as the IREF degeneration
 xtrimoff VTRIM0 on_h AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ; minimum, only pulls a gate node
 
 * VDIVG
@@ -104,6 +112,13 @@ xdiva div_mid VDIVG div_ref div_ref sg13_hv_pmos w=48u l=8u ng=32   ; 32 units, 
 xdivb VDIVG VDIVG div_mid div_ref sg13_hv_pmos w=48u l=8u ng=32     ; 32 units, lower half
 xdivs VDIVG ngate VSS VSS sg13_hv_nmos w=1.25u l=4u        ; 32 x 48.83 nA
 xdivoff VDIVG off_h VSS VSS sg13_hv_nmos w=1u l=0.45u      ; divider gate low in power-down
+
+* The feeder's current lifts DIV and, through the divider's gate capacitance, VDIVG to near AVDD
+* at start-up, and the 1.56 uA leg alone took 4 us to pull it back. The slow fall coupled into
+* VBP and moved the first burst trims, so a boosted sink helps until the core runs. It lets go
+* before bias_ok, because its release kicks ngate and every line on it.
+xdivsb div_boost ngate VSS VSS sg13_hv_nmos w=20u l=4u     ; 25 uA, sixteen times xdivs
+xdivsw VDIVG sense_n div_boost VSS sg13_hv_nmos w=2u l=0.45u ; boost until the core runs
 
 * VCM
 * Buffered like VCMC. The I-V input pair kicked the bare 600 kOhm leg by 10 mV at every
@@ -187,7 +202,7 @@ xrunin sense_n sense run_mid VSS sg13_hv_nmos w=1u l=1u    ; NAND of sense and s
 xrunin2 run_mid supply VSS VSS sg13_hv_nmos w=1u l=1u      ; NAND of sense and supply
 xrunbp run sense_n AVDD AVDD sg13_hv_pmos w=2u l=0.45u     ; drives the delay RC
 xrunbn run sense_n VSS VSS sg13_hv_nmos w=1u l=0.45u       ; drives the delay RC
-xokr run ok_delay VSS rppd w=0.5u l=962u b=0               ; 500 kOhm
+xokr run ok_delay VSS rppd w=0.5u l=1300u b=0              ; 676 kOhm, covers the VTRIM0 replica
 xokc ok_delay VSS cap_cmim w=77u l=77u                     ; 8.9 pF
 xokoff ok_delay off_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u  ; minimum, discharges the delay cap
 xokip okb_h ok_delay AVDD AVDD sg13_hv_pmos w=0.5u l=1u    ; slow input, long to limit crossing current

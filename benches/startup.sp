@@ -77,9 +77,8 @@ xtrim1_16 mid1_16 avdd1 avdd1 avdd1 sg13_hv_pmos w=0.6u l=6u
 xcasc1_16 div1 vbc1 mid1_16 avdd1 sg13_hv_pmos w=8u l=1u
 vs1 s1 0 1.5
 
-* preset input and one hold cap on VTRIM0
-xhold1 vtrim1 avdd1 cap_cmim w=25.8u l=25.8u
-xpreset1 0 vtrim1 0 avdd1 sg13_hv_pmos w=4u l=1u
+* the calibration OTA's follower input on VTRIM0
+xpreset1 0 vtrim1 0 0 sg13_hv_nmos w=0.5u l=14u
 
 * divider, all 257 units as one pair
 xdiva1 divmid1 vdivg1 div1 div1 sg13_hv_pmos w=385.5u l=8u ng=257
@@ -156,9 +155,8 @@ xtrim2_16 mid2_16 avdd2 avdd2 avdd2 sg13_hv_pmos w=0.6u l=6u
 xcasc2_16 div2 vbc2 mid2_16 avdd2 sg13_hv_pmos w=8u l=1u
 vs2 s2 0 1.5
 
-* preset input and one hold cap on VTRIM0
-xhold2 vtrim2 avdd2 cap_cmim w=25.8u l=25.8u
-xpreset2 0 vtrim2 0 avdd2 sg13_hv_pmos w=4u l=1u
+* the calibration OTA's follower input on VTRIM0
+xpreset2 0 vtrim2 0 0 sg13_hv_nmos w=0.5u l=14u
 
 * divider, all 257 units as one pair
 xdiva2 divmid2 vdivg2 div2 div2 sg13_hv_pmos w=385.5u l=8u ng=257
