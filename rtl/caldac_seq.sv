@@ -151,6 +151,7 @@ module caldac_seq #(
     // on the first edge.
     logic [14:0]      msb_next;
     logic [7:0]       lsb_next;
+    logic [11:0]      code_applied, applied_next;
     logic             in_slot, tracking;
     logic [3:0]       last_phase;
     logic [4:0]       cal_cell;
@@ -164,8 +165,14 @@ module caldac_seq #(
         return calibrating < SPARE ? int'(calibrating) : -1;
     endfunction
 
+    // A code change in the middle of a slot kicks CAL, VCMC and VTRIM0 while the loop tracks and
+    // can leave the cell's trim 0.5% off until its next refresh. In BURST and ROTATE a new code
+    // therefore reaches the cells only at a slot boundary, ahead of the measure clock.
+    assign applied_next = ((state_next == BURST || state_next == ROTATE) && phase_next != 0)
+                        ? code_applied : code_next;
+
     caldac_thermo thermo (
-        .code   (code_next),
+        .code   (applied_next),
         .msb_on (msb_next),
         .lsb_on (lsb_next)
     );
@@ -212,6 +219,7 @@ module caldac_seq #(
 
     always_ff @(posedge gclk or negedge rst_n)
         if (!rst_n) begin
+            code_applied <= '0;
             cell_on  <= '0;
             cell_cal <= '0;
             cell_div <= '0;
@@ -223,6 +231,7 @@ module caldac_seq #(
             wide     <= 1'b0;
             ready    <= 1'b0;
         end else begin
+            code_applied <= applied_next;
             cell_on  <= on_d;
             cell_cal <= cal_d;
             cell_div <= div_d;

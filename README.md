@@ -88,7 +88,7 @@ estimate it gave was still 167.5 uVrms (doc/notes/quiet-lines-integration.md).
 | caldac_calota | analog/caldac_calota.spice | two-stage Miller OTA with R_cal to VCMC, a wide and a narrow loop and a preset follower |
 | caldac_div | analog/caldac_div.spice | pMOS common-gate splitter of 256 units at VDIVG, every branch steered to S or VSS |
 | caldac_iv | analog/caldac_iv.spice | two-stage opamp with a class-AB output, R_f of 10.25 kOhm and C_f of 10 pF |
-| caldac_seq | rtl/caldac_seq.sv | OFF, START, PRESET (8 clocks), BURST (17 slots of 6), ROTATE (17 slots of 8, direction from a 15-bit LFSR each pass), role map, LOAD/CODE register and root clock gate |
+| caldac_seq | rtl/caldac_seq.sv | OFF, START, PRESET (12 clocks), BURST (17 slots of 6), ROTATE (17 slots of 8, direction from a 15-bit LFSR each pass), role map, LOAD/CODE register with codes applied at slot boundaries, and root clock gate |
 | caldac_thermo | rtl/caldac_thermo.sv | thermometer and LSB decode of the complemented code |
 
 In every slot the cell in calibration is read in a measure clock with the OTA parked at VTRIM0,
