@@ -19,18 +19,18 @@ cload out ref 50p
 
 * PINS
 * Sources drive the pins through 50 Ohm with 0.2 ns edges. CODE changes half a
-* load period before LOAD samples it. Code 0 is held past the first rotation
-* pass, so a wake-up that only settles there is still measured.
+* load period before LOAD samples it. The last code-0 segment comes after the
+* first rotation pass, so its level shows any cell that the pass still moved.
 vclk clk_s 0 pulse(0 {dvdd} 0 0.2n 0.2n {tclk/2-0.2n} {tclk})
 vrst rst_s 0 pwl(0 0 0.3u 0 0.3002u {dvdd})
 ven en_s 0 pwl(0 0 {ten} 0 {ten+0.2n} {dvdd})
 vload load_s 0 pulse(0 {dvdd} {tload-tclk/2} 0.2n 0.2n {tclk-0.2n} {tload})
-vhigh high_s 0 pwl(0 0 {18*tload-tload/2} 0 {18*tload-tload/2+0.2n} {dvdd}
-+ {20*tload-tload/2} {dvdd} {20*tload-tload/2+0.2n} 0
-+ {22*tload-tload/2} 0 {22*tload-tload/2+0.2n} {dvdd}
-+ {24*tload-tload/2} {dvdd} {24*tload-tload/2+0.2n} 0)
-vlow low_s 0 pwl(0 0 {18*tload-tload/2} 0 {18*tload-tload/2+0.2n} {dvdd}
-+ {22*tload-tload/2} {dvdd} {22*tload-tload/2+0.2n} 0)
+vhigh high_s 0 pwl(0 0 {12*tload-tload/2} 0 {12*tload-tload/2+0.2n} {dvdd}
++ {14*tload-tload/2} {dvdd} {14*tload-tload/2+0.2n} 0
++ {16*tload-tload/2} 0 {16*tload-tload/2+0.2n} {dvdd}
++ {18*tload-tload/2} {dvdd} {18*tload-tload/2+0.2n} 0)
+vlow low_s 0 pwl(0 0 {12*tload-tload/2} 0 {12*tload-tload/2+0.2n} {dvdd}
++ {16*tload-tload/2} {dvdd} {16*tload-tload/2+0.2n} 0)
 rclk clk_s clk 50
 rrst rst_s rst_n 50
 ren en_s en 50
@@ -73,7 +73,7 @@ xdut avdd dvdd 0 out bias_ok pd_n fast preset wide
 .save v(out) v(ready) v(en) v(load) v(code11) v(code0) i(vavdd) i(vdvdd)
 
 .control
-tran 20n 67.708u
+tran 20n 52.083u
 linearize
 wrdata top_wave.txt v(out) v(ready) v(en) v(load) v(code11) v(code0) i(vavdd) i(vdvdd)
 .endc

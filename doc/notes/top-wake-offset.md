@@ -19,3 +19,10 @@ within 0.5 LSB, so no wake figure could be given from a code-0 segment that ende
   than left without a figure.
 - Next step: make bias_ok follow line settling to 0.02%, or hold START for a fixed time after
   bias_ok, and compare the first-pass readouts of cells 0 and 1 with the others.
+
+## Outcome
+
+The offset came from VDIVG falling through the first burst slots (vdivg-start.md), made worse at
+some corners by VTRIM0's distance from the trims (vtrim0-replica.md) and by code steps landing in a
+slot (code-change-in-slot.md). With all three fixed and a 12-clock PRESET, the top bench met the
+wake row at every corner on the schematic, and the code-0 segment now ends at 30 us.
