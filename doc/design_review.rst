@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who read only the
 specification, the locked limits and the plan and worked concrete cases through it by hand.
-A second reading of the plan added two cases (C1 and C2). Each row below names the failing
-case, how much it matters, what the design does about it and the run that exercises it.
+A second reading of the plan added C1 and C2, the plan's second revision added R11 to R15, and
+runs of the converter added C3 and C4. Each row below names the failing case, how much it
+matters, what the design does about it and the run that exercises it.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +48,7 @@ case, how much it matters, what the design does about it and the run that exerci
      - In the measure clock the OTA ran open loop and railed CALG, so the hold node stepped by
        several percent when tracking began.
      - blocks cal_spread, wake
-     - The OTA is parked at VTRIM0 by ``preset`` whenever ``trk`` is low, and PRESET lasts 8 clocks.
+     - The OTA is parked at VTRIM0 by ``preset`` whenever ``trk`` is low, and PRESET lasts 12 clocks.
      - spread bench (burst and pass readouts), top bench
    * - R6
      - R_cal returned calibration current into VCM, the I-V reference, which pulled OUT during
@@ -100,3 +101,52 @@ case, how much it matters, what the design does about it and the run that exerci
        so the lines sit at the core's level before and after READY.
      - top bench (wake). A mismatch run comparing the lines at READY with their DC level is
        not built yet (signoff/pending).
+   * - R11
+     - One pole at 15.9 Hz cuts the first cut's 1/f noise on VCM by only 5.3, and VCM alone then
+       exceeds its share of the noise row.
+     - blocks noise
+     - VCM, VBP and the IREF and IOFF gates need a pole near 3 Hz from a weak-inversion MOS and
+       capacitance. Two builds of it stayed out of the design (quiet-lines-integration.md), so
+       the landed bias still has 20 kOhm filters.
+     - noise bench (every term printed); the row is on signoff/pending
+   * - R12
+     - With only the diode legs charging the lines while ``fast`` is high, bias_ok came near
+       5.5 us and wake was 26 us at ss_cold.
+     - blocks wake
+     - PRESET lasts 12 clocks with ``fast`` high and every trk high from START. VDIVG has a
+       boosted sink until the core runs, and bias_ok waits for the slowest line, VTRIM0.
+     - startup bench (each line against bias_ok), top bench (wake at every corner)
+   * - R13
+     - Leakage of 1.5 pA into a 3.2 GOhm filtered IREF gate lowers IREF by about 1.8% at
+       ff_hot, which a 70 us transient cannot see.
+     - blocks swing on silicon
+     - Applies once the quiet lines are in the design. The second build put every junction of
+       the filter's switch and series device on the core node. No DC check at ff_hot is built.
+     - not covered yet (signoff/pending, line-drift-mismatch)
+   * - R14
+     - R_cal of 10 kOhm and a narrow crossover left the hold term near 45 uV, and a lower
+       crossover leaves too much of the step between neighbouring trims at ff_hot.
+     - loses noise margin
+     - R_cal of 40 kOhm with CAL under 0.5 pF and a rotation crossover of 0.45 to 0.6 MHz with
+       PARK. Built and run on pm_cal in the second build, not in the design.
+     - pm_cal bench (rotation crossover printed), noise bench
+   * - R15
+     - A whole check near 14,000 CPU seconds does not finish in two hours on 2 cores.
+     - costs CI time
+     - Top and spread are judged once. The top bench ends at 52 us, with the code-0 segment
+       cut to 30 us.
+     - README CPU table; the cpu-budget item on signoff/pending
+   * - C3
+     - The feeder's current lifted DIV at start-up and the divider's gate capacitance dragged
+       VDIVG to near AVDD. While it fell back at 1.56 uA, VBP moved 0.4 mV, and the first burst
+       cells were trimmed 0.1% off.
+     - blocks wake
+     - A 25 uA sink on VDIVG until the core runs.
+     - top bench (wake, code-0 level after the first pass)
+   * - C4
+     - A code step inside a rotation slot kicked CAL, VCMC and VTRIM0 while the loop tracked,
+       and left the cell 0.56% off until its next refresh.
+     - blocks function, wake
+     - The sequencer applies a loaded code only at a slot boundary in BURST and ROTATE.
+     - top bench (code steps during the first rotation pass)
+

@@ -38,3 +38,49 @@ the branch rev2-wip with their own notes.
   noise, or R_cal must grow.
 - **pm_cal does not run cleanly.** With the final OTA the transient operating point stops with
   timestep too small in one mode or another, and a retry loop leaves error lines that void the run.
+
+# Second build of the quiet lines and PARK
+
+We rebuilt both blocks from these notes, each on its own bench, and did not put them in the design.
+
+## Bias
+
+- Each quiet line is filtered by an sg13_hv_pmos of 0.3 um by 30 um in weak inversion. Its gate
+  comes from a replica diode of 96 um by 0.5 um at 100 nA, whose source is the line's core node,
+  so the replica settles in about 0.1 us and is at level long before `fast` falls. The series
+  device, the bypass and its dummy have their wells on the core node. VBP, VCM and the IREF gate
+  carry 8 pF and the IOFF gate 6 pF.
+- A lone replica and series pair read 6.6 GOhm at tt, 4.7 at ss_cold and 8.8 at ff_hot (DC at
+  1 mV), about 3 Hz with 11 pF at ss_cold by hand. No pole was taken from a run.
+- Until bias_ok each leg has matched copies at the same current density on its core node. In a
+  scratch deck at tt the core was within 0.02% 1.4 us after enable, every line within 0.15% when
+  bias_ok rose and within 0.003% at 4 us.
+- The operating point with `fast` low did not converge from scratch. A single bias converged with
+  a 1e16 Ohm shunt or a DC sweep of `fast`, but the startup bench's two instances and the whole
+  converter did not, so the startup bench printed no figure.
+- The noise deck of the whole converter with this bias, at tt with the lines released, failed
+  Newton, gmin and source stepping, and its transient operating point was stopped after 15 CPU
+  minutes, with and without a 1e16 Ohm shunt. This build therefore gave no noise figure.
+
+## Calibration OTA
+
+- PARK is a 0.3 pF capacitor that takes VTRIM0 while `fast` is high and samples CALG about 15 ns
+  after the hold switch opens. One follower runs in every state, and in PRESET and the measure
+  clock the calibration pair's drains are joined, so the load keeps its current.
+- The input pair is pMOS, 160 um by 1 um a side, in weak inversion on a PTAT tail, with R_cal of
+  40 kOhm. A scratch `.noise` of the OTA alone gave 54.5 nV/rtHz at 1 kHz and 18.0 nV/rtHz at
+  100 kHz at tt (0.45 pA/rtHz at CAL), 58.0 and 19.4 at ff_hot.
+- pm_cal in the whole converter with the first-cut bias met its row at every corner: 62.3 deg at
+  tt, 63.1 at ss_cold and 61.1 at ff_hot (worst of burst, rotation and the PRESET follower), with
+  the rotation crossover at 0.531, 0.582 and 0.457 MHz. It took 133 to 149 CPU seconds a corner.
+- With the second stage at five times its current while `fast` is high, the follower brought the
+  17 pF of hold nodes within 2 mV of VTRIM0 in 0.6 to 1.7 us at every corner.
+- A one-cell burst slot left +0.027% of I_U at tt and +0.032% at ff_hot against 0.005%, from a
+  tail with a time constant near 1 us whose source was not found.
+
+## Status
+
+The noise row is still missed. Its best figure is the first build's 167.5 uVrms estimate at tt.
+The second build's bias gave the converter no operating point with the lines released, so the
+next attempt must start there: a DC path for each filtered node that Newton can find, or an
+operating point taken from the same deck with the lines bypassed.
