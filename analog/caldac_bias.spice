@@ -98,7 +98,6 @@ xtrimc VTRIM0 VBC trim_mid AVDD sg13_hv_pmos w=8u l=1u     ; CASC
 xtrisc VTRIM0 vcn trim_x VSS sg13_hv_nmos w=20u l=1u       ; as the IREF cascode
 xtrism trim_x iref_gate trim_s VSS sg13_hv_nmos w=100u l=10u ; as the IREF sink, 12.5 uA
 xtrisr trim_s VSS VSS rppd w=0.5u l=31u b=0                ; as the IREF degeneration
-xtrimcap VTRIM0 AVDD cap_cmim w=8u l=8u                    ; 0.1 pF, lets the transient operating point converge
 xtrimoff VTRIM0 on_h AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ; minimum, only pulls a gate node
 
 * VDIVG

@@ -42,48 +42,50 @@ spread while every cell is refreshed well within 50 us.
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet). Run D is the whole `.ci/run` of
-commit fc32d91 in a fresh clone with an empty HOME on 8 cores, which differs from the final commit
-only in documents and `signoff/pending`. Run E, the whole `.ci/run` of commit 26ae1ac in a fresh
-clone, gave the same figures and SIGNOFF OPEN in 45 minutes. Every unmet row is on
-`signoff/pending`.
+All figures come from the schematic (no layout is drawn yet). Run F is the whole `.ci/run` of
+commit 0085113 in a fresh clone with an empty HOME on 8 cores, which took 56 minutes and ended
+SIGNOFF OPEN with exit code 0. Its circuits, logic and benches are those of the final commit,
+which changes only documents and `signoff/pending`. Every unmet row is on `signoff/pending`.
 
 | row | limit | corners | figure | status | source | run |
 |---|---|---|---|---|---|---|
-| function_tt | at most 0.5 LSB | tt | 0.068 LSB | met | schematic | D |
-| function | at most 0.5 LSB | all | tt 0.068, ss_cold 0.016, ff_hot 0.110 | met | schematic | D |
-| swing | at least 2.0 Vpp | all | tt 2.040, ss_cold 2.028, ff_hot 2.048 | met | schematic | D |
-| wake | at most 25 us | all | tt 40.7, ss_cold 40.2, ff_hot no figure (code 0 still 0.60 LSB off at 45.6 us) | missed | schematic | D |
-| wake_fast (stretch) | at most 15 us | all | as wake | missed | schematic | D |
+| function_tt | at most 0.5 LSB | tt | 0.113 LSB | met | schematic | F |
+| function | at most 0.5 LSB | all | tt 0.113, ss_cold 0.228, ff_hot 0.094 | met | schematic | F |
+| swing | at least 2.0 Vpp | all | tt 2.040, ss_cold 2.028, ff_hot 2.049 | met | schematic | F |
+| wake | at most 25 us | all | tt 24.25, ss_cold 23.40, ff_hot 24.90 | met on the schematic; the row asks for the extracted array | schematic | F |
+| wake_fast (stretch) | at most 15 us | all | as wake | missed | schematic | F |
 | refresh | at most 50 us | tt | logic bench not built | open | | |
-| cal_spread | at most 0.06 % | ss_cold, ff_hot | ss_cold 0.024 to 0.037 (3 samples), ff_hot 0.054 (samples 2 and 3), sample 1 stopped early | open | schematic | D |
-| uncal_spread (printed) | none | ss_cold, ff_hot | ss_cold 0.19 to 0.25 %, ff_hot 0.18 to 0.21 % | printed | schematic | D |
-| droop | at most 0.03 % | ff_hot | 0.00112 % | met | schematic | D |
-| pm_iv | at least 55 deg | all | tt 65.9, ss_cold 71.2, ff_hot 59.2 | met | schematic | D |
-| pm_cal | at least 55 deg | all | tt 60.8, ss_cold 63.0, ff_hot 59.7 | met | schematic | D |
-| bias_start | at most 5 us | all | tt 1.78, ss_cold 1.89, ff_hot no figure (bias_ok before the lines) | open | schematic | D |
-| noise (estimate) | at most 60 uVrms | all | tt 538, ss_cold 518, ff_hot no value (operating point) | missed | schematic | D |
-| power_active | at most 3.0 mW | tt | 2.05 mW (logic 0.042 mW from OpenSTA) | met | schematic | D |
-| power_down | at most 5 uA | all, 85 C | no value: tt, ss_cold and ff_hot stop at 2.1, 3.3 and 7.7 us with timestep too small | open | schematic | D |
+| cal_spread | at most 0.06 % | ss_cold, ff_hot | ss_cold 0.007 to 0.025 (3 samples), ff_hot no value (the transient operating point of every sample stops) | open | schematic | F |
+| uncal_spread (printed) | none | ss_cold, ff_hot | ss_cold 0.20 to 0.28 %, ff_hot no value | printed | schematic | F |
+| droop | at most 0.03 % | ff_hot | 0.00104 % | met | schematic | F |
+| pm_iv | at least 55 deg | all | tt 65.9, ss_cold 71.2, ff_hot 59.2 | met | schematic | F |
+| pm_cal | at least 55 deg | all | tt 60.3, ss_cold 62.2, ff_hot 59.0 | met | schematic | F |
+| bias_start | at most 5 us | all | tt 1.78, ss_cold 1.89, ff_hot no figure (bias_ok 35 ns before VTRIM0 settles) | open | schematic | F |
+| noise (estimate) | at most 60 uVrms | all | tt no value (operating point), ss_cold 510.1, ff_hot no value (operating point) | missed | schematic | F |
+| power_active | at most 3.0 mW | tt | 2.09 mW (logic 0.046 mW from OpenSTA) | met | schematic | F |
+| power_down | at most 5 uA | all, 85 C | no value: every corner's deck runs past its 30 minutes | open | schematic | F |
 | sndr | at least 68 dB | all | model not built | open | | |
 | sfdr (stretch) | at least 80 dB | all | model not built | open | | |
 | model_agree | at most 0.5 LSB | all | model not built | open | | |
 | logic_bench, logic_reset | 0 | tt | logic bench not built | open | | |
 | flow_violations, flow_setup, flow_hold | 0 | tt | flow not built | open | | |
 
-The top bench now reaches ff_hot, where the first cut's operating point failed: the looser
-tolerances with KLU (doc/notes/bench-tolerances.md) let its transient start. The planted fault
-(I-V Miller capacitors left out) is caught by pm_iv at every corner in run D.
+The wake row is met at every corner on the schematic since three faults were found in the top
+bench's own runs: VDIVG fell through the first burst slots (doc/notes/vdivg-start.md), VTRIM0 sat
+45 to 130 mV from the trims (doc/notes/vtrim0-replica.md), and a code step inside a rotation slot
+left that cell's trim 0.56% off (doc/notes/code-change-in-slot.md). The planted fault (I-V Miller
+capacitors left out) is caught by pm_iv at every corner.
 
-A revision with filtered bias lines, a parked narrow rotation loop and a 12-clock PRESET was
-simulated but is not in this design, because it moved linearity at tt to 2.44 LSB and the noise
-estimate it gave was still 167.5 uVrms (doc/notes/quiet-lines-integration.md).
+Two builds of the filtered bias lines, a parked narrow rotation loop and a 40 kOhm R_cal were
+simulated but are not in this design. The first moved linearity at tt to 2.44 LSB with a noise
+estimate of 167.5 uVrms, and with the second bias the converter had no operating point with the
+lines released (doc/notes/quiet-lines-integration.md).
 
 ## Blocks
 
 | block | file | does |
 |---|---|---|
-| caldac_bias | analog/caldac_bias.spice | bandgap-type core of pnpMPA and rppd with its start-up branch, `bias_ok`, VBP, VBC, VTRIM0 and VDIVG from replicas, buffered VCM and VCMC, the IREF and IOFF sinks and the bias currents of the OTA and the I-V stage |
+| caldac_bias | analog/caldac_bias.spice | bandgap-type core of pnpMPA and rppd with its start-up branch, `bias_ok`, VBP, VBC and VDIVG from replicas, VTRIM0 from a replica cell, buffered VCM and VCMC, the IREF and IOFF sinks and the bias currents of the OTA and the I-V stage |
 | caldac_array | analog/caldac_array.spice | 17 cells, each a MAIN and TRIM pMOS under a shared cascode, four steering paths (S, CAL, DIV, DUMP), a transmission-gate hold switch, a 1 pF hold capacitor and six-device level shifters |
 | caldac_calota | analog/caldac_calota.spice | two-stage Miller OTA with R_cal to VCMC, a wide and a narrow loop and a preset follower |
 | caldac_div | analog/caldac_div.spice | pMOS common-gate splitter of 256 units at VDIVG, every branch steered to S or VSS |
@@ -121,20 +123,20 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 
 Each ngspice run uses one thread. The top and spread decks run at reltol 1e-4 with KLU and a
 20 ns print step, chosen from runs with reltol halved (doc/notes/bench-tolerances.md). The times
-below are the wall times of run D, in which eight or nine runs shared the eight cores, so they are
-close to each run's CPU time.
+below are the wall times of run F, read from its run folders. Other simulations shared the
+machine for most of that run, well past its eight cores, so they overstate each run's CPU time by
+up to about two times (the top bench took 773 s at tt in run D, with its deck 67.7 us long).
 
 | bench | deck length | seconds at tt | budget |
 |---|---|---|---|
-| top | 67.7 us transient | 773 (ss_cold 779, ff_hot 809) | 900 |
-| spread (one sample) | 47 us transient | 553 to 581 at ss_cold, 632 to 641 at ff_hot | 900 |
-| pdown | 29.2 us transient with 5300 cell transistors | stops with timestep too small (292 s at tt, 394 s at ss_cold, 1391 s at ff_hot) | 600 |
-| noise | three .noise runs | 34 (ss_cold 218, ff_hot 536 before its operating point fails) | 120 |
-| pm_iv | six AC runs | 56 | 120 |
-| pm_cal | six AC runs | 125 | 120 |
-| droop (ff_hot) | 60 us transient | 95 | 120 |
-| startup | two transients | 49 | 120 |
+| top | 52.1 us transient | 1403 (ss_cold 1382, ff_hot 1428) | 900 |
+| spread (one sample) | 47 us transient | 1252 to 1276 at ss_cold; ff_hot stops in its operating point | 900 |
+| pdown | 29.2 us transient with 5300 cell transistors | past its 30 minutes at every corner | 600 |
+| noise | three .noise runs | 747 before its operating point fails (ss_cold 579, ff_hot 1085) | 120 |
+| pm_iv | six AC runs | 176 | 120 |
+| pm_cal | six AC runs | 331 | 120 |
+| droop (ff_hot) | 60 us transient | 274 | 120 |
+| startup | two transients | 151 | 120 |
 
-The whole `.ci/run` of run D took 40 minutes of wall time on 8 cores. The pdown run at ff_hot,
-which stops at 7.65 us after 1391 s, sets that length. pm_cal is 5 s over its budget at tt and
-17 s at ss_cold.
+The whole `.ci/run` of run F took 56 minutes of wall time on 8 cores, most of it the three pdown
+runs, which stop at their 30 minute limit.

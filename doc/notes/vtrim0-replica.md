@@ -31,10 +31,14 @@ of the same size). Main and trim then carry IREF at the cell's own V_DS, as a tr
 
 - With 2 pF on VTRIM0 the node settled with a time constant near 0.7 us, and the startup bench
   saw it reach 0.02% only 7 us after enable, after `fast` fell. With 0.5 pF it still settled after
-  bias_ok. Without any capacitor the transient operating point of the noise deck at tt and of
-  every ff_hot spread sample stopped with timestep too small (the whole check of commit 0085113),
-  while the first-cut diode converged. 0.1 pF lets both converge in scratch runs, and VTRIM0
-  still settles before bias_ok at tt. The follower's kicks are left to the burst loop.
+  bias_ok. It now carries no capacitor, and the follower's kicks are left to the burst loop.
+- Without a capacitor the transient operating point of the noise deck at tt and of every ff_hot
+  spread sample stopped with timestep too small in the whole check of commit 0085113, while the
+  first-cut diode converged in scratch copies of the same decks. 0.1 pF let both converge, and
+  in the whole check of commit 7428aac the ff_hot spread samples 1 and 2 read 0.053 and 0.052%
+  and the noise deck at tt 529.6 uVrms (that check was stopped once pm_cal had failed). The
+  same capacitor made pm_cal's transient operating point stop at ss_cold and ff_hot, which
+  voids that row, so it was taken out again. The replica's operating point is still open.
 - The replica turns a current error into 1.7 times its relative size on VTRIM0, so it is the last
   line to reach 0.02%. At tt it did so 0.2 us after bias_ok, so the bias_ok delay resistor grew
   from 500 to 676 kOhm. The startup bench then read bias_ok 3.54 us after enable at tt and 4.39 us
