@@ -168,8 +168,8 @@ module caldac_seq #(
     // A code change in the middle of a slot kicks CAL, VCMC and VTRIM0 while the loop tracks and
     // can leave the cell's trim 0.5% off until its next refresh. In BURST and ROTATE a new code
     // therefore reaches the cells only at a slot boundary, ahead of the measure clock.
-    assign applied_next = ((state_next == BURST || state_next == ROTATE) && phase_next != 0)
-                        ? code_applied : code_next;
+    assign in_slot      = state_next == BURST || state_next == ROTATE;
+    assign applied_next = in_slot && phase_next != 0 ? code_applied : code_next;
 
     caldac_thermo thermo (
         .code   (applied_next),
@@ -178,7 +178,6 @@ module caldac_seq #(
     );
 
     always_comb begin
-        in_slot    = state_next == BURST || state_next == ROTATE;
         last_phase = state_next == BURST ? 4'(BURST_SLOT - 1) : 4'(ROTATE_SLOT - 1);
         tracking   = in_slot && phase_next != 0 && phase_next != last_phase;
 
