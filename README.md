@@ -44,8 +44,9 @@ spread while every cell is refreshed well within 50 us.
 
 All figures come from the schematic (no layout is drawn yet). Run F is the whole `.ci/run` of
 commit 0085113 in a fresh clone with an empty HOME on 8 cores, which took 56 minutes and ended
-SIGNOFF OPEN with exit code 0. Its circuits, logic and benches are those of the final commit,
-which changes only documents and `signoff/pending`. Every unmet row is on `signoff/pending`.
+SIGNOFF OPEN with exit code 0. Its circuits and benches are those of the final commit, whose
+sequencer differs only by a rewrite that yosys proves equivalent (`equiv_induct`), and whose
+other changes are documents and `signoff/pending`. Every unmet row is on `signoff/pending`.
 
 | row | limit | corners | figure | status | source | run |
 |---|---|---|---|---|---|---|
