@@ -124,20 +124,22 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 
 Each ngspice run uses one thread. The top and spread decks run at reltol 1e-4 with KLU and a
 20 ns print step, chosen from runs with reltol halved (doc/notes/bench-tolerances.md). The times
-below are the wall times of run F, read from its run folders. Other simulations shared the
-machine for most of that run, well past its eight cores, so they overstate each run's CPU time by
-up to about two times (the top bench took 773 s at tt in run D, with its deck 67.7 us long).
+below are wall times read from the run folders. Run G is the whole `.ci/run` of commit c41bd52
+(same circuits and benches as run F) with eight runs sharing the eight cores, so its times are
+close to each run's CPU time. It had not finished its noise and pdown runs when these tables were
+written, so those two rows come from run F, when other simulations loaded the machine past its
+cores and times ran up to about 1.3 times longer.
 
 | bench | deck length | seconds at tt | budget |
 |---|---|---|---|
-| top | 52.1 us transient | 1403 (ss_cold 1382, ff_hot 1428) | 900 |
-| spread (one sample) | 47 us transient | 1252 to 1276 at ss_cold; ff_hot stops in its operating point | 900 |
-| pdown | 29.2 us transient with 5300 cell transistors | past its 30 minutes at every corner | 600 |
-| noise | three .noise runs | 747 before its operating point fails (ss_cold 579, ff_hot 1085) | 120 |
-| pm_iv | six AC runs | 176 | 120 |
-| pm_cal | six AC runs | 331 | 120 |
-| droop (ff_hot) | 60 us transient | 274 | 120 |
-| startup | two transients | 151 | 120 |
+| top | 52.1 us transient | 1077 (ss_cold 1064, ff_hot 1117), run G | 900 |
+| spread (one sample) | 47 us transient | 935 to 954 at ss_cold; ff_hot stops in its operating point after about 40, run G | 900 |
+| pdown | 29.2 us transient with 5300 cell transistors | past its 30 minutes at every corner, run F | 600 |
+| noise | three .noise runs | 747 before its operating point fails (ss_cold 579, ff_hot 1085), run F | 120 |
+| pm_iv | six AC runs | 126 (ss_cold 131, ff_hot 113), run G | 120 |
+| pm_cal | six AC runs | 257 (ss_cold 239, ff_hot 217), run G | 120 |
+| droop (ff_hot) | 60 us transient | 243, run G | 120 |
+| startup | two transients | 95 (ss_cold 112, ff_hot 112), run G | 120 |
 
 The whole `.ci/run` of run F took 56 minutes of wall time on 8 cores, most of it the three pdown
 runs, which stop at their 30 minute limit.
