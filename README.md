@@ -46,7 +46,9 @@ All figures come from the schematic (no layout is drawn yet). Run F is the whole
 commit 0085113 in a fresh clone with an empty HOME on 8 cores, which took 56 minutes and ended
 SIGNOFF OPEN with exit code 0. Its circuits and benches are those of the final commit, whose
 sequencer differs only by a rewrite that yosys proves equivalent (`equiv_induct`), and whose
-other changes are documents and `signoff/pending`. Every unmet row is on `signoff/pending`.
+other changes are documents and `signoff/pending`. Run G, the whole `.ci/run` of commit c41bd52,
+gave the same top, spread, pm_iv, pm_cal, startup and droop figures; its noise and pdown runs had
+not finished when this was written. Every unmet row is on `signoff/pending`.
 
 | row | limit | corners | figure | status | source | run |
 |---|---|---|---|---|---|---|
