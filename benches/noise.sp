@@ -128,7 +128,7 @@ rd5 low_s d5 2k
 rd6 low_s d6 2k
 rd7 low_s d7 2k
 
-.options reltol=1e-5 vntol=1n abstol=1f method=gear
+.options reltol=1e-4 vntol=1u abstol=1p method=gear
 
 * The OTA with its pair active has no DC operating point in this deck (gmin, source stepping and
 * the transient operating point all fail), so every run uses the parked state of a measure phase.

@@ -24,3 +24,23 @@ Every figure moved by under 1% of its margin, so the top and spread decks now us
 with KLU and a 20 ns print step. The droop deck keeps reltol 1e-6, because its figure is a change
 of 0.001% over 50 us, and the noise deck keeps the default sparse solver, because KLU breaks
 `.noise`. `make reltol-check` repeats the halved runs on the current design.
+
+## Noise deck
+
+The noise deck ran at reltol 1e-5, vntol 1 nV and abstol 1 fA. At tt and ff_hot its operating
+point then failed Newton, gmin and source stepping, and the transient operating point ran for
+over 700 CPU seconds before it stopped, so the bench printed no figure at those corners. With
+reltol 1e-4, vntol 1 uV and abstol 1 pA the point converges by gmin stepping at tt and ss_cold,
+and at ff_hot through the transient operating point. The pair below ran through `signoff sim` at
+tt on the landed schematic, side by side.
+
+| figure | reltol 1e-4 | reltol 5e-5 |
+|---|---|---|
+| noise_uvrms | 529.6 | 529.6 |
+| transistor_band_uvrms | 464 | 464 |
+| tracked_uvrms | 161 | 161 |
+| hold_uvrms | 198.1 | 198.1 |
+| CPU seconds | 84 | 72 |
+
+The figures agree to the last printed digit, so the deck uses reltol 1e-4. The same settings gave
+510.1 uVrms at ss_cold and 557.3 at ff_hot (schematic, runs of the same deck).
