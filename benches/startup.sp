@@ -208,6 +208,14 @@ if err_max lt 0.01
 else
   meas tran t_core when err=0.01 cross=last
 end
+let err = err * (time lt tf)
+meas tran err_max max err
+let t_core2 = -1
+if err_max lt 2e-4
+  let t_core2 = t0
+else
+  meas tran t_core2 when err=2e-4 cross=last
+end
 meas tran cells_fin avg i(vs1) from=19u to=20u
 let err = abs(i(vs1) / cells_fin - 1) * (time gt t0) * (time lt tf)
 meas tran err_max max err
@@ -289,8 +297,13 @@ if t_lines ge tf - 10e-9
   echo "startup: a line of instance 1 had not settled when fast fell"
   let failed = 1
 end
-if t_ok lt t_lines
-  echo "startup: bias_ok of instance 1 rose before the lines settled"
+* The first trim follows 2.28 us after bias_ok (synchroniser and PRESET).
+if t_lines gt t_ok + 2.28e-6
+  echo "startup: a line of instance 1 had not settled by the first trim"
+  let failed = 1
+end
+if t_core2 lt 0 or t_ok lt t_core2
+  echo "startup: bias_ok of instance 1 rose before the core settled to 0.02%"
   let failed = 1
 end
 let start_us1 = (t_core - t0) * 1e6

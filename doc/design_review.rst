@@ -114,9 +114,10 @@ matters, what the design does about it and the run that exercises it.
        5.5 us and wake was 26 us at ss_cold.
      - blocks wake
      - PRESET lasts 12 clocks with ``fast`` high and every trk high from START. VDIVG has a
-       boosted sink until the core runs. The bias_ok delay was lengthened to cover VTRIM0, the
-       slowest line, which it does at tt and ss_cold but not at ff_hot (signoff/pending).
-     - startup bench (each line against bias_ok), top bench (wake at every corner)
+       boosted sink until the core runs. bias_ok waits for the core to settle within 0.02%, and
+       every line and VTRIM0 settle within 0.02% before the first trim, 2.28 us after bias_ok.
+     - startup bench (the core against bias_ok, each line and VTRIM0 against the first trim),
+       top bench (wake at every corner)
    * - R13
      - Leakage of 1.5 pA into a 3.2 GOhm filtered IREF gate lowers IREF by about 1.8% at
        ff_hot, which a 70 us transient cannot see.

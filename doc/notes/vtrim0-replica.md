@@ -45,3 +45,11 @@ of the same size). Main and trim then carry IREF at the cell's own V_DS, as a tr
   at ss_cold, each after every line. At ff_hot it still rises 35 ns before VTRIM0 settles.
 - The startup bench's load on VTRIM0 is now the OTA's follower input alone. The 1 pF hold
   capacitor it carried belonged to an earlier preset path and is not on VTRIM0 in the converter.
+- The line check itself was later than it needed to be. VTRIM0 and the lines must have settled
+  when the first cell is trimmed, which the sequencer does 2.28 us after bias_ok (two
+  synchroniser clocks and the 12 clocks of PRESET), while bias_ok itself only has to wait for
+  the core. The startup bench now holds the core within 0.02% against bias_ok and every line and
+  VTRIM0 within 0.02% against the first trim. Runs of that bench through `signoff sim` on the
+  schematic: the core settled 0.42 us before bias_ok at ff_hot, 1.11 us at tt and 1.86 us at
+  ss_cold, and the last line (VTRIM0 at every corner) 2.9 us (tt), 1.9 us (ss_cold) and 2.3 us
+  (ff_hot) before the first trim. bias_start read 1.78, 1.89 and 1.75 us.
