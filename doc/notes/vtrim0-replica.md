@@ -51,5 +51,5 @@ of the same size). Main and trim then carry IREF at the cell's own V_DS, as a tr
   the core. The startup bench now holds the core within 0.02% against bias_ok and every line and
   VTRIM0 within 0.02% against the first trim. Runs of that bench through `signoff sim` on the
   schematic: the core settled 0.42 us before bias_ok at ff_hot, 1.11 us at tt and 1.86 us at
-  ss_cold, and the last line (VTRIM0 at every corner) 2.9 us (tt), 1.9 us (ss_cold) and 2.3 us
+  ss_cold, and the last line (VTRIM0 at every corner) 2.86 us (tt), 3.56 us (ss_cold) and 2.24 us
   (ff_hot) before the first trim. bias_start read 1.78, 1.89 and 1.75 us.
