@@ -84,3 +84,77 @@ The noise row is still missed. Its best figure is the first build's 167.5 uVrms 
 The second build's bias gave the converter no operating point with the lines released, so the
 next attempt must start there: a DC path for each filtered node that Newton can find, or an
 operating point taken from the same deck with the lines bypassed.
+
+# Third build of the quiet lines
+
+The third build kept the landed calibration OTA and rotation and changed only the bias and the
+sequencer, so that each failure could be traced to the lines. It is not in the design, because
+the whole converter lost its wake and function rows with it (below).
+
+## Circuit
+
+- VCM, VBP and the IREF and IOFF sink gates are filtered as in the second build: an sg13_hv_pmos
+  of 0.3 um by 30 um in weak inversion, its gate from a 96 um by 0.5 um replica diode at 100 nA,
+  with the series device, the bypass and a half-size dummy in wells on the line's core node. VBP,
+  VCM and the IREF gate carry 8 pF of cap_cmim and the IOFF gate 6 pF. VCM has a second follower
+  outside its buffer loop to drive the filter. The IREF and IOFF mirror legs are 0.8% wider to
+  supply the replica current.
+- The bypass closes while `fast` is high and in power-down, and `fast` falls at the end of PRESET,
+  so the burst trims out the release pedestals of VBP and IREF.
+- Matched boost copies of each leg until bias_ok (the second build's) were tried and taken out.
+  With them the lines settled later than without, because the copies' release at bias_ok kicked
+  them (the last of the four lines within 0.02% 4.89 us after enable at tt against 4.72 us), and
+  the noise, pm_iv and pm_cal decks lost their operating points.
+
+## Operating point with the lines released
+
+A released line hangs on its series device alone, about 6 GOhm. Newton did not converge on it in
+the whole converter even with every node set (`.nodeset`) to the bypassed solution, which is the
+released one to within microvolts: with vntol 1 uV it failed from that start, and with vntol 1 mV
+it converged only when a single line was released. The DC-friendly form that works is a 1 TH
+inductor from each line to its core node in the DC decks of this build. It is a short at DC and
+1.3e14 Ohm at 20 Hz, and it adds no noise. The tie's current is then the line's leakage, and the
+leakage offset of the released line is that current over the series device's g_ds in the same
+operating point.
+
+## Results (schematic, `signoff sim`, one run each)
+
+| bench, corner | figure |
+|---|---|
+| noise, tt | estimate 114.6 uVrms: `.noise` at OUT 38.3 uV (VCM 20.4, the other lines 29.2), tracked 47.8 uV, hold 96.9 uV at the wide loop's 1.92 MHz |
+| noise, ss_cold | estimate 114.0 uVrms: `.noise` 42.0, tracked 48.2, hold 94.3 |
+| noise, ff_hot | no figure, the operating point fell back to the transient method and the run was stopped after 13 CPU minutes |
+| noise, tt, leakage offsets | VBP 273 uV (0.115% of a cell, which the rotation retrims), VCM -66 uV (0.134 LSB at OUT), IREF -19 uV, IOFF -10 uV (0.053 LSB) |
+| startup, tt | bias_start 1.79 us; bias_ok 3.54 us and the last line 4.72 us after enable; release distances VBP 20 uV, VCM 47 uV (0.094 LSB), IREF -2 uV, IOFF 20 uV (0.105 LSB) |
+| pm_iv, tt | 78.6 deg, with `fast` high in the deck so that each line has its bypass as a DC path |
+| pm_cal, tt | no figure, the transient operating point stopped with `fast` high |
+| top, tt | linearity 0.255 LSB, fs 2.037 Vpp, wake 25.72 us |
+| top, ff_hot | linearity 0.262 LSB, fs 2.046 Vpp, wake 25.07 us |
+| top, ss_cold | linearity 1.34 LSB, code-0 offset -0.92 LSB at the end of the wake segment, so no wake figure |
+
+The largest contributors left in `.noise` at OUT are the series devices themselves (VBP 20 uV,
+IOFF 15 uV, VCM 6.8 uV at tt): their channel noise 4kT g_ds, integrated above the filter's pole,
+falls only with more capacitance or a larger resistance. The hold term is still computed at the
+wide loop's crossover, because this build kept the wide rotation.
+
+## Causes found
+
+- **Wake.** After the burst the code-0 level at tt moves by up to 0.6 LSB as the first rotation
+  slots refresh the cells, as it does in the landed design, but it crosses 0.5 LSB last at
+  25.7 us instead of 24.25 us.
+- **ss_cold.** The code-0 level rose by 0.9 LSB between 30 and 50 us as the rotation refreshed
+  every cell, so the burst trims at ss_cold held an error common to the cells that the rotation
+  then removed. Something the calibration compares against (VCMC or the released IREF line) was
+  not at the level the rotation later saw. The source was not found in this build.
+- **Leakage.** VCM's leakage offset (0.134 LSB) and IOFF's release distance (0.105 LSB) are
+  each over 0.1 LSB at tt, so a lower series resistance is needed on those two lines, at the cost
+  of more of the series device's own noise.
+- **pm_cal.** The deck's operating point, which already needed the transient method, stopped with
+  the filtered lines even with their bypasses closed.
+
+## Status
+
+This is the third recorded attempt at the noise row. Its best figure is 114.0 uVrms (third
+build, ss_cold) against 60. The row stays on `signoff/pending` with that figure. The landed
+design gives 529.6 uVrms at tt, 510.1 at ss_cold and 557.3 at ff_hot (noise deck at reltol 1e-4,
+schematic).
