@@ -8,7 +8,7 @@ CELLS_V  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 TYP_LIB  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 export TMPDIR ?= /tmp
 
-.PHONY: all build rtl logic-power logic-spice shell test sim signoff reltol-check clean
+.PHONY: all build rtl logic-power logic-spice shell test sim signoff reltol-check crossed clean
 
 all: build
 	signoff sim signoff/caldac.toml top --corner tt
@@ -69,6 +69,14 @@ reltol-check: build
 	sed 's/reltol=1e-4/reltol=5e-5/' benches/spread.sp > build/reltol/spread.sp
 	signoff sim benches/reltol.toml top --corner tt
 	signoff sim benches/reltol.toml spread --corner ff_hot
+
+# CROSSED CORNERS
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+CROSSED := ss_cold_high ff_hot_low ff_passives_wcs ss_passives_bcs
+crossed: build
+	status=0; for corner in $(CROSSED); do \
+	  signoff sim benches/crossed.toml startup droop pm_iv pm_cal --corner $$corner --out build/crossed/$$corner || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
