@@ -11,12 +11,17 @@ import caldac_measure as measure
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CLOCK_PERIOD = 1 / 6.144e6
-DELAY = 20e-6
 PERIODS = 16  # one LOAD period, because LOAD keeps pulsing in power-down
+
+# The logic's window opens 0.5 us after EN falls and not 20 us. Its current is
+# flat from the first LOAD period after the clock gate closes, and each
+# microsecond of the cell deck costs about 100 CPU seconds.
+CONVERTER_DELAY = 20e-6
+LOGIC_DELAY = 0.5e-6
 
 CONVERTER_DECK = ROOT / "benches" / "pdown_converter.sp"
 LOGIC_DECK = ROOT / "benches" / "pdown_logic.sp"
-CONVERTER_NAMES = ["en", "pd_n", "cal0", "i_avdd", "i_dvdd"]
+CONVERTER_NAMES = ["en", "pd_n", "cal0", "bias_ok", "i_avdd", "i_dvdd"]
 LOGIC_NAMES = ["en", "pd_n", "i_dvdd"]
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
@@ -89,7 +94,8 @@ def edges(wave, name, threshold):
 
 
 def enable_fall(wave):
-    """Time at which EN falls, after pd_n has followed EN into the active state and back."""
+    """Times at which EN rose, pd_n rose and EN fell, after checking that pd_n
+    followed EN into the active state and back to power-down."""
     threshold = 0.5 * (wave["en"].max() + wave["en"].min())
     en_up, en_down = edges(wave, "en", threshold)
     if len(en_up) != 1 or len(en_down) != 1 or en_down[0] <= en_up[0]:
@@ -98,12 +104,19 @@ def enable_fall(wave):
             f"and {len(en_down)} falling edges")
     pd_up, pd_down = edges(wave, "pd_n", threshold)
     if len(pd_up) != 1 or len(pd_down) != 1 or not en_up[0] < pd_up[0] < en_down[0] < pd_down[0]:
-        raise measure.MeasureError("pd_n did not follow EN into the active state and back to power-down")
+        raise measure.MeasureError(
+            f"pd_n did not follow EN into the active state and back to power-down "
+            f"(EN {format_times(en_up)} up, {format_times(en_down)} down; "
+            f"pd_n {format_times(pd_up)} up, {format_times(pd_down)} down)")
     return float(en_up[0]), float(pd_up[0]), float(en_down[0])
 
 
-def window(fall):
-    start = fall + DELAY
+def format_times(times):
+    return "at " + ", ".join(f"{time * 1e6:.3f}" for time in times) + " us" if len(times) else "never"
+
+
+def window(fall, delay):
+    start = fall + delay
     return start, start + PERIODS * CLOCK_PERIOD
 
 
@@ -121,14 +134,14 @@ def converter_currents(wave):
     cal_up, _ = edges(wave, "cal0", threshold)
     if not np.any((cal_up > pd_up) & (cal_up < fall)):
         raise measure.MeasureError("the burst did not begin before EN fell (cal0 never rose)")
-    start, stop = window(fall)
+    start, stop = window(fall, CONVERTER_DELAY)
     return {"avdd": drawn(wave, "i_avdd", start, stop), "dvdd": drawn(wave, "i_dvdd", start, stop)}
 
 
 def logic_current(wave):
     """DVDD current of the standard-cell sequencer, in amperes."""
     _, _, fall = enable_fall(wave)
-    start, stop = window(fall)
+    start, stop = window(fall, LOGIC_DELAY)
     return drawn(wave, "i_dvdd", start, stop)
 
 
@@ -153,20 +166,35 @@ def main():
         "SIGNOFF_NETLIST": os.environ["SIGNOFF_NETLIST"],
         "ROOT": ROOT,
     }
+    errors = []
 
     # DECK 1: CONVERTER
-    converter_cpu = simulate(CONVERTER_DECK, directory, variables)
-    converter = converter_currents(
-        measure.read_wrdata(directory / "pdown_converter.txt", CONVERTER_NAMES))
+    converter = None
+    try:
+        cpu = simulate(CONVERTER_DECK, directory, variables)
+        print(f"pd_converter_cpu_s = {cpu:.0f}")
+        converter = converter_currents(
+            measure.read_wrdata(directory / "pdown_converter.txt", CONVERTER_NAMES))
+        print(f"pd_analog_ua = {(converter['avdd'] + converter['dvdd']) * 1e6:.4f}")
+    except (BenchError, measure.MeasureError) as error:
+        errors.append(f"converter deck: {error}")
 
     # DECK 2: SEQUENCER CELLS
-    logic_cpu = simulate(LOGIC_DECK, directory, variables)
-    logic = logic_current(measure.read_wrdata(directory / "pdown_logic.txt", LOGIC_NAMES))
+    # Runs even when the first deck failed, so that one run shows both.
+    logic = None
+    try:
+        cpu = simulate(LOGIC_DECK, directory, variables)
+        print(f"pd_logic_cpu_s = {cpu:.0f}")
+        logic = logic_current(measure.read_wrdata(directory / "pdown_logic.txt", LOGIC_NAMES))
+        print(f"pd_logic_ua = {logic * 1e6:.4f}")
+    except (BenchError, measure.MeasureError) as error:
+        errors.append(f"logic deck: {error}")
 
+    if errors:
+        raise BenchError("; ".join(errors))
     for name, value in figures(converter, logic).items():
-        print(f"{name} = {value:.4f}")
-    print(f"pd_converter_cpu_s = {converter_cpu:.0f}")
-    print(f"pd_logic_cpu_s = {logic_cpu:.0f}")
+        if name not in ("pd_analog_ua", "pd_logic_ua"):
+            print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

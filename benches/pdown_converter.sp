@@ -8,7 +8,7 @@ caldac power-down, deck 1: converter and co-simulated sequencer, active at code 
 .param tclk={1/6.144e6}
 .param tload={16*tclk}
 .param ten=1u
-.param toff=7.5u
+.param toff=9u
 
 * SUPPLIES AND LOAD
 vavdd avdd 0 {vdd}
@@ -60,10 +60,10 @@ xdut avdd dvdd 0 out bias_ok pd_n fast preset wide
 * The held trim gates have no DC path while their switches are open, so the
 * operating point is singular without rshunt.
 .options rshunt=1e12 klu
-.save v(en) v(pd_n) v(cal0) i(vavdd) i(vdvdd)
+.save v(en) v(pd_n) v(cal0) v(bias_ok) i(vavdd) i(vdvdd)
 
 .control
-tran 20n 30.3u
-wrdata pdown_converter.txt v(en) v(pd_n) v(cal0) i(vavdd) i(vdvdd)
+tran 20n 31.8u
+wrdata pdown_converter.txt v(en) v(pd_n) v(cal0) v(bias_ok) i(vavdd) i(vdvdd)
 .endc
 .end

@@ -5,18 +5,19 @@ caldac power-down, deck 2: synthesised sequencer from the kit's cells, active sp
 
 .param tclk={1/6.144e6}
 .param tload={16*tclk}
-.param ten=0.5u
-.param tbias=0.9u
-.param toff=2u
+.param trst=0.1u
+.param ten=0.2u
+.param tbias=0.35u
+.param toff=0.9u
 
 * SUPPLY
 vdvdd dvdd 0 {dvdd}
 
 * PINS
-* bias_ok comes from a source here. It rises 0.4 us after EN, so START ends
+* bias_ok comes from a source here. It rises 0.15 us after EN, so START ends
 * through the synchroniser and the sequencer is in PRESET when EN falls.
 vclk clk_s 0 pulse(0 {dvdd} 0 0.2n 0.2n {tclk/2-0.2n} {tclk})
-vrst rst_s 0 pwl(0 0 0.3u 0 0.3002u {dvdd})
+vrst rst_s 0 pwl(0 0 {trst} 0 {trst+0.2n} {dvdd})
 ven en_s 0 pwl(0 0 {ten} 0 {ten+0.2n} {dvdd} {toff} {dvdd} {toff+0.2n} 0)
 vload load_s 0 pulse(0 {dvdd} {tload-tclk/2} 0.2n 0.2n {tclk-0.2n} {tload})
 vbias bias_s 0 pwl(0 0 {tbias} 0 {tbias+0.2n} {dvdd})
@@ -51,10 +52,10 @@ xlogic clk rst_n en load code11 code10 code9 code8 code7 code6 code5 code4 code3
 + dvdd 0 caldac_seq
 
 .options rshunt=1e12 klu
-.save v(en) v(pd_n) v(preset) i(vdvdd)
+.save v(en) v(pd_n) i(vdvdd)
 
 .control
-tran 20n 24.8u
-wrdata pdown_logic.txt v(en) v(pd_n) v(preset) i(vdvdd)
+tran 20n 4.1u
+wrdata pdown_logic.txt v(en) v(pd_n) i(vdvdd)
 .endc
 .end

@@ -24,24 +24,25 @@ def ripple(time):
     return 0.4e-6 * (1 + np.sin(2 * np.pi * time / PERIOD))
 
 
-def converter_wave(en_rise=1e-6, en_fall=7.5e-6, burst=6.3e-6, stop=30.3e-6):
+def converter_wave(en_rise=1e-6, en_fall=9e-6, burst=6.3e-6, stop=31.8e-6):
     """Active stretch with large currents, then power-down currents that still fall
     slowly, so a window in the wrong place reads another value."""
     time = np.linspace(0, stop, 60001)
     high = (time > en_rise) & (time < en_fall)
     follow = (time > en_rise + PERIOD) & (time < en_fall + PERIOD)
-    tail = 1e-6 * (30e-6 - time) / 1e-6
+    tail = 1e-6 * (32e-6 - time) / 1e-6
     return {
         "time": time,
         "en": np.where(high, 1.2, 0.0),
         "pd_n": np.where(follow, 1.2, 0.0),
         "cal0": np.where(follow & (time > burst), 1.2, 0.0),
+        "bias_ok": np.where(follow & (time > 3e-6), 1.2, 0.0),
         "i_avdd": -np.where(high, 500e-6, 1.5e-6 + tail),
         "i_dvdd": -np.where(high, 20e-6, 0.25e-6) - ripple(time),
     }
 
 
-def logic_wave(en_rise=0.5e-6, en_fall=2e-6, stop=24.8e-6):
+def logic_wave(en_rise=0.2e-6, en_fall=1e-6, stop=4.8e-6):
     time = np.linspace(0, stop, 60001)
     high = (time > en_rise) & (time < en_fall)
     follow = (time > en_rise + PERIOD) & (time < en_fall + PERIOD)
@@ -49,36 +50,42 @@ def logic_wave(en_rise=0.5e-6, en_fall=2e-6, stop=24.8e-6):
         "time": time,
         "en": np.where(high, 1.2, 0.0),
         "pd_n": np.where(follow, 1.2, 0.0),
-        "i_dvdd": -np.where(high, 80e-6, 0.6e-6 + 1e-6 * (24.6e-6 - time) / 1e-6) - ripple(time),
+        "i_dvdd": -np.where(high, 80e-6, 0.6e-6 + 1e-6 * (5e-6 - time) / 1e-6) - ripple(time),
     }
 
 
-def tail_mean(fall, end):
+def tail_mean(fall, end, delay):
     """Mean of the 1 uA/us ramp that reaches zero at end, over the window after fall."""
-    start = fall + pdown.DELAY
+    start = fall + delay
     return 1e-6 * (end - start - WINDOW / 2) / 1e-6
 
 
 def test_converter_known_answer():
     current = pdown.converter_currents(converter_wave())
-    assert current["avdd"] == pytest.approx(1.5e-6 + tail_mean(7.5e-6, 30e-6), rel=2e-3)
+    assert current["avdd"] == pytest.approx(1.5e-6 + tail_mean(9e-6, 32e-6, pdown.CONVERTER_DELAY), rel=2e-3)
     assert current["dvdd"] == pytest.approx(0.25e-6 + 0.4e-6, rel=2e-3)
 
 
 def test_logic_known_answer():
     current = pdown.logic_current(logic_wave())
-    assert current == pytest.approx(0.6e-6 + tail_mean(2e-6, 24.6e-6) + 0.4e-6, rel=2e-3)
+    assert current == pytest.approx(0.6e-6 + tail_mean(1e-6, 5e-6, pdown.LOGIC_DELAY) + 0.4e-6, rel=2e-3)
 
 
-def test_window_starts_twenty_us_after_the_falling_edge():
-    early = pdown.logic_current(logic_wave(en_fall=1.8e-6))
-    assert early == pytest.approx(0.6e-6 + tail_mean(1.8e-6, 24.6e-6) + 0.4e-6, rel=2e-3)
+def test_window_follows_the_falling_edge():
+    early = pdown.logic_current(logic_wave(en_fall=0.8e-6))
+    assert early == pytest.approx(0.6e-6 + tail_mean(0.8e-6, 5e-6, pdown.LOGIC_DELAY) + 0.4e-6, rel=2e-3)
     assert early - pdown.logic_current(logic_wave()) == pytest.approx(0.2e-6, rel=1e-2)
+
+
+def test_converter_window_opens_twenty_us_after_the_falling_edge():
+    assert pdown.CONVERTER_DELAY == pytest.approx(20e-6)
+    late = pdown.converter_currents(converter_wave(en_fall=8e-6))
+    assert late["avdd"] - pdown.converter_currents(converter_wave())["avdd"] == pytest.approx(1e-6, rel=1e-2)
 
 
 def test_window_spans_one_load_period():
     assert WINDOW == pytest.approx(2.604e-6, rel=1e-3)
-    start, stop = pdown.window(5e-6)
+    start, stop = pdown.window(5e-6, 20e-6)
     assert (start, stop) == pytest.approx((25e-6, 25e-6 + WINDOW))
 
 
@@ -118,12 +125,12 @@ def test_logic_that_stays_awake_fails():
 
 def test_burst_not_reached_fails():
     with pytest.raises(measure.MeasureError, match="burst"):
-        pdown.converter_currents(converter_wave(burst=8e-6))
+        pdown.converter_currents(converter_wave(burst=9.5e-6))
 
 
 def test_run_that_stops_early_fails():
     wave = logic_wave()
-    short = {name: values[wave["time"] < 23e-6] for name, values in wave.items()}
+    short = {name: values[wave["time"] < 4e-6] for name, values in wave.items()}
     with pytest.raises(measure.MeasureError, match="outside the run"):
         pdown.logic_current(short)
 
@@ -219,8 +226,8 @@ def test_command_prints_figures(tmp_path):
     result = run_command(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    analog = 1.5 + tail_mean(7.5e-6, 30e-6) * 1e6 + 0.65
-    logic = 0.6 + tail_mean(2e-6, 24.6e-6) * 1e6 + 0.4
+    analog = 1.5 + tail_mean(9e-6, 32e-6, pdown.CONVERTER_DELAY) * 1e6 + 0.65
+    logic = 0.6 + tail_mean(1e-6, 5e-6, pdown.LOGIC_DELAY) * 1e6 + 0.4
     assert float(figures["pd_analog_ua"]) == pytest.approx(analog, rel=2e-3)
     assert float(figures["pd_logic_ua"]) == pytest.approx(logic, rel=2e-3)
     assert float(figures["pd_ua"]) == pytest.approx(analog + logic, rel=2e-3)
