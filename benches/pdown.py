@@ -13,11 +13,11 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CLOCK_PERIOD = 1 / 6.144e6
 PERIODS = 16  # one LOAD period, because LOAD keeps pulsing in power-down
 
-# The logic's window opens 0.5 us after EN falls and not 20 us. Its current is
+# The logic's window opens 0.3 us after EN falls and not 20 us. Its current is
 # flat from the first LOAD period after the clock gate closes, and each
 # microsecond of the cell deck costs about 100 CPU seconds.
 CONVERTER_DELAY = 20e-6
-LOGIC_DELAY = 0.5e-6
+LOGIC_DELAY = 0.3e-6
 
 CONVERTER_DECK = ROOT / "benches" / "pdown_converter.sp"
 LOGIC_DECK = ROOT / "benches" / "pdown_logic.sp"

@@ -55,7 +55,7 @@ xlogic clk rst_n en load code11 code10 code9 code8 code7 code6 code5 code4 code3
 .save v(en) v(pd_n) i(vdvdd)
 
 .control
-tran 20n 4.1u
+tran 20n 3.9u
 wrdata pdown_logic.txt v(en) v(pd_n) i(vdvdd)
 .endc
 .end

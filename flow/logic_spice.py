@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import collections
 import os
 import pathlib
 import re
@@ -8,6 +9,14 @@ import sys
 CELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SUPPLIES = ("VDD", "VSS")
 ALIAS_OHMS = "1m"  # joins two ports that synthesis merged into one net
+
+# A net that clocks more than CLOCK_FANOUT cells gets one strong kit buffer in
+# front of their clock pins. It stands in for the clock tree that the layout
+# flow builds: unbuffered, the gated clock of the sequencer reaches its 117
+# flip-flops with 1.7 ns edges and the state register races through.
+CLOCK_PIN = "CLK"
+CLOCK_FANOUT = 16
+CLOCK_BUFFER = ("sg13g2_buf_16", "A", "X")
 
 IDENTIFIER = r"(?:\\\S+\s|[A-Za-z_][A-Za-z0-9_$]*)"
 NET = re.compile(r"\s*(" + IDENTIFIER + r")\s*(?:\[\s*(\d+)\s*\])?\s*$")
@@ -128,8 +137,24 @@ def resolve(aliases, ports):
     return find, joined
 
 
+def buffer_clocks(instances):
+    """Instances with a clock buffer between every heavily loaded clock net and its clock pins."""
+    fanout = collections.Counter(pins[CLOCK_PIN] for _, _, pins in instances if CLOCK_PIN in pins)
+    heavy = sorted(net for net, count in fanout.items() if count > CLOCK_FANOUT)
+    buffered = []
+    for cell, instance, pins in instances:
+        if pins.get(CLOCK_PIN) in heavy:
+            pins = dict(pins, **{CLOCK_PIN: f"{pins[CLOCK_PIN]}_buffered"})
+        buffered.append((cell, instance, pins))
+    cell, source, drain = CLOCK_BUFFER
+    for net in heavy:
+        buffered.append((cell, f"clock_buffer_{net}", {source: net, drain: f"{net}_buffered"}))
+    return buffered
+
+
 def subcircuit(module, ports, instances, aliases, cells):
     find, joined = resolve(aliases, ports)
+    instances = buffer_clocks(instances)
     used = sorted({cell for cell, _, _ in instances})
     missing = [cell for cell in used if cell not in cells]
     if missing:

@@ -130,7 +130,7 @@ def test_burst_not_reached_fails():
 
 def test_run_that_stops_early_fails():
     wave = logic_wave()
-    short = {name: values[wave["time"] < 4e-6] for name, values in wave.items()}
+    short = {name: values[wave["time"] < 3.5e-6] for name, values in wave.items()}
     with pytest.raises(measure.MeasureError, match="outside the run"):
         pdown.logic_current(short)
 
@@ -314,3 +314,20 @@ def test_script_missing_input_fails(tmp_path):
     assert result.returncode != 0
     assert "missing" in result.stderr
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_heavy_clock_net_is_buffered():
+    flops = [("sg13g2_dfrbpq_1", f"_{index}_", {"CLK": "gclk", "D": f"d{index}", "Q": f"q{index}",
+                                                "RESET_B": "rst_n"}) for index in range(17)]
+    light = [("sg13g2_dfrbpq_1", "_90_", {"CLK": "clk", "D": "d", "Q": "q", "RESET_B": "rst_n"})]
+    buffered = logic_spice.buffer_clocks(flops + light)
+    assert len(buffered) == 19
+    assert all(pins["CLK"] == "gclk_buffered" for _, _, pins in buffered[:17])
+    assert buffered[17][2]["CLK"] == "clk"
+    assert buffered[18] == ("sg13g2_buf_16", "clock_buffer_gclk", {"A": "gclk", "X": "gclk_buffered"})
+
+
+def test_clock_net_at_the_fanout_limit_is_not_buffered():
+    flops = [("sg13g2_dfrbpq_1", f"_{index}_", {"CLK": "gclk", "D": "d", "Q": f"q{index}",
+                                                "RESET_B": "rst_n"}) for index in range(16)]
+    assert logic_spice.buffer_clocks(flops) == flops
