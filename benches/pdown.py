@@ -43,16 +43,17 @@ def expand(text, variables):
     def substitute(value):
         for name, path in variables.items():
             value = value.replace(f"${name}", str(path))
-        if "$" in value:
-            raise BenchError(f"unknown variable in '{value.strip()}'")
         return value
 
     def include(match):
-        path = pathlib.Path(substitute(match.group(1)))
+        path = substitute(match.group(1))
+        if "$" in path:
+            raise BenchError(f"unknown variable in '.include {match.group(1)}'")
+        path = pathlib.Path(path)
         if not path.is_file():
             raise BenchError(f"{path}: missing include")
         inner = path.read_text()
-        if "$" not in inner:
+        if not any(f"${name}" in inner for name in variables):
             return f".include {path}"
         return f"* {path}\n" + substitute(inner)
 
