@@ -5,16 +5,16 @@ caldac power-down, deck 2: synthesised sequencer from the kit's cells, active sp
 
 .param tclk={1/6.144e6}
 .param tload={16*tclk}
-.param trst=0.1u
-.param ten=0.2u
-.param tbias=0.35u
-.param toff=0.9u
+.param trst=0.05u
+.param ten=0.1u
+.param tbias=0.2u
+.param toff=0.75u
 
 * SUPPLY
 vdvdd dvdd 0 {dvdd}
 
 * PINS
-* bias_ok comes from a source here. It rises 0.15 us after EN, so START ends
+* bias_ok comes from a source here. It rises 0.1 us after EN, so START ends
 * through the synchroniser and the sequencer is in PRESET when EN falls.
 vclk clk_s 0 pulse(0 {dvdd} 0 0.2n 0.2n {tclk/2-0.2n} {tclk})
 vrst rst_s 0 pwl(0 0 {trst} 0 {trst+0.2n} {dvdd})
@@ -55,7 +55,7 @@ xlogic clk rst_n en load code11 code10 code9 code8 code7 code6 code5 code4 code3
 .save v(en) v(pd_n) i(vdvdd)
 
 .control
-tran 20n 3.9u
+tran 20n 3.75u
 wrdata pdown_logic.txt v(en) v(pd_n) i(vdvdd)
 .endc
 .end

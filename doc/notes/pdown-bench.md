@@ -1,79 +1,91 @@
 # Power-down current bench
 
-The power-down row is judged by `benches/pdown.sp` on the whole converter. EN rises at 1 us with
-CODE 0 and falls at 9 us, so the sequencer has left OFF, passed START and PRESET and is in the burst
-when it is told to stop. CLK keeps running at 6.144 MHz through 50 Ohm and LOAD keeps pulsing once
-every 16 clocks. The supply currents are averaged over one LOAD period (16 clocks, 2.60 us) that
-ends 20 us after the EN edge, and `benches/post_pdown.py` prints them.
+The power-down row is judged by a command bench, `benches/pdown.py`. It runs two ngspice decks at
+the corner, each including the kit header that signoff writes for the corner (`$SIGNOFF_HEADER`),
+and adds their supply currents. Both decks keep CLK at 6.144 MHz and LOAD once every 16 clocks
+through 50 Ohm with 0.2 ns edges after EN has fallen.
 
-## Logic share
+## Converter deck
 
-The co-simulated sequencer (`benches/seq_shell.spice`) drives the converter exactly as in the top
-bench, but it draws no supply current. The synthesised sequencer is therefore instantiated beside
-it, built from the kit's standard-cell SPICE and fed from its own DVDD source (`vdlogic`). It takes
-the same pins and the converter's bias_ok, so it follows the same sequence and is gated by its own
-root clock gate when EN falls. Its outputs are left open because they are static low in
-power-down. `pd_n` of both sequencers is checked to rise after EN and fall after it, so a logic that
-never woke up cannot pass.
+`benches/pdown_converter.sp` holds the whole converter, from the blocks that signoff lists in
+`$SIGNOFF_NETLIST`, with the co-simulated sequencer (`benches/seq_shell.spice`) and the 10 kOhm
+and 50 pF load. EN rises at 1 us with CODE 0 and falls at 9 us. The AVDD and DVDD currents of the
+converter are averaged over one LOAD period (16 clocks, 2.60 us) that opens 20 us after EN falls.
 
-`flow/logic_spice.py` turns the Yosys gate netlist into `build/logic/caldac_seq.spice`. It copies
-the cells used from the kit's netlist, keeps the module's port order with buses MSB first
-(`code[11]` becomes `code11`), adds `VDD VSS` at the end and joins ports that synthesis merged
-(`cell_div[16]` and `cell_cal[15]`) through 1 mOhm. It is built by:
+EN falls at 9 us because the bias is slow at 85 C. At ss models and 85 C bias_ok rose at 5.81 us
+and the burst began at 8.14 us, so with EN falling at 7.5 us the sequencer was still in PRESET.
+At tt and 85 C bias_ok rose at 4.80 us and the burst began at 7.16 us.
 
-```
-python3 flow/logic_spice.py build/logic/caldac_seq.v build/logic/caldac_seq.spice \
-    --cells $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-```
+## Cell deck
+
+`benches/pdown_logic.sp` holds the synthesised sequencer alone, `build/logic/caldac_seq.spice`
+from the kit's standard-cell SPICE, with its own DVDD source. Reset is released at 0.05 us, EN
+rises at 0.1 us and bias_ok, from a source through 2 kOhm, at 0.2 us. The sequencer passes
+START and is in PRESET when EN falls at 0.75 us. Its outputs are left open, because they are
+static in power-down. The DVDD current is averaged over one LOAD period that opens 0.3 us after
+EN falls.
+
+The logic's window opens 0.3 us after EN falls, not 20 us. Each microsecond of this deck costs
+about 100 CPU seconds, and the logic's current is flat once the clock gate has closed. A 24.8 us
+run of the cell deck (tt models, 85 C, EN falling at 2.0 us, the netlist before the clock buffer
+below) read:
+
+| window opens after EN falls | 0.2 us | 0.5 us | 1 us | 2 us | 5 us | 10 us | 20 us |
+|---|---|---|---|---|---|---|---|
+| logic current, uA | 0.679 | 0.686 | 0.687 | 0.687 | 0.689 | 0.692 | 0.692 |
+
+The window at 0.3 us therefore reads about 1% (0.01 uA) below the one at 20 us, against a margin
+of about 4.3 uA. That run took 1789 CPU seconds.
+
+`flow/logic_spice.py` puts one `sg13g2_buf_16` in front of the clock pins of any net that clocks
+more than 16 cells. It stands in for the clock tree of the layout flow. Without it the gated
+clock reaches its 117 flip-flops through one `sg13g2_and2_1` with 1.7 ns edges, the state
+register races through, and `pd_n` stayed high after EN fell (`seq-gated-clock-race.md`).
+
+## Checks
+
+The bench prints no `pd_ua` and exits with an error when any of these fails:
+
+- ngspice exits with an error, or its log holds "timestep too small", an aborted simulation,
+  an error line or a transient operating point (the fallback after gmin and source stepping).
+- EN does not rise once and then fall once, or `pd_n` does not rise after EN rose and fall
+  after EN fell. This holds in each deck, so a sequencer that never woke or never slept fails.
+- In the converter deck, `cal0` did not rise before EN fell, so the burst had not begun.
+- The averaging window does not lie inside the run.
+
+Both decks run even when the first fails, so one run shows both outcomes. The parts measured are
+printed before the error.
 
 ## Figures
 
 | figure | meaning |
 |---|---|
-| pd_avdd_ua | current drawn from AVDD |
-| pd_dvdd_ua | current drawn from DVDD, converter and logic |
-| pd_analog_ua | converter share, AVDD and DVDD |
-| pd_logic_ua | standard-cell sequencer share |
-| pd_ua | total of both supplies, held to 5 uA at 85 C |
+| pd_analog_ua | converter, AVDD and DVDD |
+| pd_logic_ua | standard-cell sequencer, DVDD |
+| pd_avdd_ua | converter, AVDD |
+| pd_dvdd_ua | converter and sequencer, DVDD |
+| pd_ua | total of both decks and both supplies, held to 5 uA at 85 C |
+| pd_converter_cpu_s, pd_logic_cpu_s | CPU seconds of each deck |
 
 ## Results
 
-From the schematic, tt models at 85 C, AVDD 3.3 V and DVDD 1.2 V. The deck was the one that
-`signoff sim signoff/caldac.toml pdown --corner tt --at temp=85` built, rerun with plain ngspice
-because it needs more than the bench's 30 minutes (see below).
+From the schematic, each corner at 85 C, by
+`signoff sim signoff/caldac.toml pdown --corner CORNER --at temp=85 --out build/signoff/pd_CORNER`.
 
-| figure | value |
-|---|---|
-| pd_avdd_ua | 0.0093 |
-| pd_dvdd_ua | 0.6653 |
-| pd_analog_ua | 0.0171 |
-| pd_logic_ua | 0.6576 |
-| pd_ua | 0.6747 |
+RESULTS
 
-The converter's share settles below 20 nA within 3 us of the EN edge. Just after the edge the AVDD
-current briefly reverses (-1.7 uA averaged from 9.5 to 10 us). The logic share is the leakage of
-the 411 cells at 85 C plus the clock gate and the cells that LOAD still toggles. The
-budget of 1 uA analog and 2 uA logic holds at tt. The ff_hot and ss_cold corners were not run.
+## Operating point
 
-## Window length
+The converter's operating point in power-down converged at tt, ss_cold and ff_hot (each at
+85 C) through dynamic gmin stepping, and so did the cell deck's. No run fell back to a transient
+operating point. `rshunt` of 1 TOhm stays in both decks. The held trim gates need it in the
+converter, and without it the cell deck stopped at 0.65 us with "timestep too small" on `rst_n`.
 
-The first window was three clock periods. It read 0.76 uA of logic at 28.5 to 29 us but 0.62 uA
-at 20 to 20.5 us, because LOAD keeps toggling the code multiplexers once every 16 clocks and a LOAD
-edge fell inside one window and not the other. Over 16, 32 or 48 clocks the logic share is 0.658 uA
-in every case, so the window is one LOAD period.
+## Tolerances
 
-## Simulation cost
+Both decks run at the default reltol (1e-3) with KLU and a 20 ns step limit.
 
-The 411 cells add about 5300 PSP transistors to the 800 of the converter, and they dominate the
-CPU time. A first scratch run of the cell netlist alone with a 2 ns print step made under 1 us of
-progress a minute, because ngspice limits its internal step to the print step and each step cost
-more than 0.1 s. The bench therefore uses a 20 ns step limit, the KLU solver and default
-tolerances. A microampere figure does not need the tight tolerances of the linearity benches.
+TOLERANCES
 
-Even so, the first run under `signoff sim` at tt and 85 C used its whole 30 minutes (29 CPU minutes)
-without reaching the end of the transient. A second run set `xtrtol=7`, so that ngspice would not cut
-the truncation tolerance to 1 for the sequencer's bridges. It stopped with
-"timestep too small" at 4.23 us, during the wake-up sequence, so the option was taken out again.
-
-The complete transient takes 2980 CPU seconds (50 minutes) at tt and 85 C, so the bench needs
-`minutes` of at least 60 in `signoff/caldac.toml`.
+A cell deck at reltol 1e-2 stopped with "timestep too small" on CLK at 1.06 us, on the netlist
+without the clock buffer.

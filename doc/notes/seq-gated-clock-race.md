@@ -13,19 +13,18 @@ The root clock gate ends in one `sg13g2_and2_1` whose output `clock_gate.gclk` d
 pins of all 117 flip-flops. Synthesis inserts no buffer on it. A run of the cell deck to 1.0 us
 with the inner nodes saved showed:
 
-- gclk takes about 1.7 ns to reach mid-rail at 815 ns, against 0.2 ns on CLK.
-- The `state[0]` flip-flop switches at 815.47 ns, about when its neighbours' masters are still
-  closing. `state_next[1]` falls at 815.46 ns as a result.
-- In the `state[1]` flip-flop the master node follows the new D at 815.53 ns, after its internal
-  clock has turned. It keeps 0 and the transition from START to PRESET is lost.
+- gclk reaches mid-rail about 1.7 ns after CLK at 815 ns, where CLK itself takes 0.2 ns.
+- `state[0]` switches at 815.47 ns, and `state_next[1]` falls with it at 815.46 ns.
+- The master of the `state[1]` flip-flop is still closing then. Its master node follows the new
+  D at 815.53 ns, so the flip-flop keeps 0 and the step from START to PRESET is lost.
 
-The state register then holds an encoding that the RTL never reaches, and from there the
-sequencer can miss OFF. This is a hold race through a slow clock edge. The RTL and the gate
-netlist are both correct in zero-delay simulation.
+The state register then goes where the RTL never takes it, and in that run the sequencer did not
+return to OFF. This is a hold race through a slow clock edge. The RTL and the gate netlist are
+both correct in zero-delay simulation.
 
 ## Fix
 
-The gated clock needs a clock tree, or at least a buffer sized for 117 clock pins, before the
-logic is simulated from cell SPICE. The OpenROAD flow of the sequencer will insert one. Until then
-the power-down bench cannot give a logic figure from the synthesised netlist, and it fails rather
-than print one.
+The gated clock needs a clock tree before the logic is simulated from cell SPICE. The OpenROAD
+flow of the sequencer will build one. Until then `flow/logic_spice.py` puts one `sg13g2_buf_16`
+between any net that clocks more than 16 cells and their clock pins. With it the same cell deck
+took `pd_n` high at 0.326 us and low again after EN fell at 0.9 us, as the RTL does.
