@@ -26,10 +26,10 @@ LOGIC_NAMES = ["en", "pd_n", "i_dvdd"]
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
 # A failed operating point falls back to a transient one, which can leave latches
-# metastable, so that counts as a failure too.
+# metastable, so that counts as a failure too. A singular matrix on the first
+# Newton attempt is not one: gmin stepping follows and reports its own failure.
 FAILURES = re.compile(r"timestep too small|simulation\(s\) aborted|transient op started|"
-                      r"transient op failed|^\s*error\b|\berror:|singular matrix|no such vector",
-                      re.I | re.M)
+                      r"transient op failed|^\s*error\b|\berror:|no such vector", re.I | re.M)
 
 
 class BenchError(Exception):
@@ -81,10 +81,14 @@ def simulate(deck, directory, variables):
     result = subprocess.run(["ngspice", "-b", "-o", log.name, run.name], cwd=directory,
                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}")
-    check_log(log)
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    try:
+        if result.returncode != 0:
+            raise BenchError(f"{name}: ngspice exited with {result.returncode}")
+        check_log(log)
+    except BenchError as error:
+        raise BenchError(f"{error} after {cpu:.0f} CPU seconds") from None
+    return cpu
 
 
 # EDGES

@@ -165,6 +165,10 @@ def test_clean_log_passes():
     pdown.check_log(CASES / "pdown_clean.log")
 
 
+def test_singular_start_that_gmin_stepping_solves_passes():
+    pdown.check_log(CASES / "pdown_singular_start.log")
+
+
 def test_log_with_timestep_too_small_fails():
     with pytest.raises(pdown.BenchError, match="(?i)timestep too small"):
         pdown.check_log(CASES / "pdown_timestep.log")
