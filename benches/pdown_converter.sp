@@ -59,7 +59,8 @@ xdut avdd dvdd 0 out bias_ok pd_n fast preset wide
 
 * The held trim gates have no DC path while their switches are open, so the
 * operating point is singular without rshunt.
-.options rshunt=1e12 klu
+* reltol was chosen from runs with it halved (doc/notes/pdown-bench.md).
+.options rshunt=1e12 klu reltol=2e-3
 .save v(en) v(pd_n) v(cal0) v(bias_ok) i(vavdd) i(vdvdd)
 
 .control

@@ -51,7 +51,8 @@ xlogic clk rst_n en load code11 code10 code9 code8 code7 code6 code5 code4 code3
 + d7 d6 d5 d4 d3 d2 d1 d0 pd_n fast preset wide ready
 + dvdd 0 caldac_seq
 
-.options rshunt=1e12 klu
+* reltol was chosen from runs with it halved (doc/notes/pdown-bench.md).
+.options rshunt=1e12 klu reltol=2e-3
 .save v(en) v(pd_n) i(vdvdd)
 
 .control

@@ -34,8 +34,9 @@ below) read:
 |---|---|---|---|---|---|---|---|
 | logic current, uA | 0.679 | 0.686 | 0.687 | 0.687 | 0.689 | 0.692 | 0.692 |
 
-The window at 0.3 us therefore reads about 1% (0.01 uA) below the one at 20 us, against a margin
-of about 4.3 uA. That run took 1789 CPU seconds.
+The window at 0.3 us therefore reads about 1% below the one at 20 us. That run took 1789 CPU
+seconds. In the bench run at ff_hot the logic read 4.617 uA with the window 0.1 us after EN fell,
+4.037 uA at 0.2 us and 4.037 uA at 0.3 us.
 
 `flow/logic_spice.py` puts one `sg13g2_buf_16` in front of the clock pins of any net that clocks
 more than 16 cells. It stands in for the clock tree of the layout flow. Without it the gated
@@ -71,15 +72,34 @@ printed before the error.
 
 From the schematic, each corner at 85 C, by
 `signoff sim signoff/caldac.toml pdown --corner CORNER --at temp=85 --out build/signoff/pd_CORNER`.
+The machine was shared with other simulations (load average 9 to 15 on 8 cores), so the CPU
+seconds are high by an unknown factor.
 
-RESULTS
+| corner | commit | pd_analog_ua | pd_logic_ua | pd_ua | CPU s, converter | CPU s, cells |
+|---|---|---|---|---|---|---|
+| tt | cfb1c4d | 0.0170 | 0.699 | 0.716 | 263 | 402 |
+| ss_cold | cfb1c4d | 0.0081 | 0.168 | 0.177 | 252 | 408 |
+| ff_hot | 46d34b4 | 0.0661 | 4.037 | 4.104 | 261 | 426 |
+
+The row is met at every corner, with the least margin at ff_hot. There the standard cells leak
+4.04 uA, twice the plan's 2 uA for the logic in power-down, and the total is 0.9 uA under the
+limit. The converter's share stays under 0.07 uA. Just after EN falls its AVDD current reverses
+for a few microseconds (-0.58 uA averaged over 1 to 3.6 us after the edge at ss) while the
+filtered lines discharge, and it is settled well before the window.
+
+Both decks together took 665 CPU seconds at tt in this run, and 602 seconds in an earlier run
+whose cell deck was 0.15 us longer, against the plan's 600. The bench is over its budget until it runs on a free
+machine or gets cheaper. Most of the converter deck's time after EN falls goes to the CLK and
+LOAD edges, about 40 time points a clock period, because each 0.2 ns edge is a breakpoint.
 
 ## Operating point
 
 The converter's operating point in power-down converged at tt, ss_cold and ff_hot (each at
-85 C) through dynamic gmin stepping, and so did the cell deck's. No run fell back to a transient
-operating point. `rshunt` of 1 TOhm stays in both decks. The held trim gates need it in the
-converter, and without it the cell deck stopped at 0.65 us with "timestep too small" on `rst_n`.
+85 C) through dynamic gmin stepping, and so did the cell deck's. At ss_cold the cell deck's first
+Newton attempt met a singular matrix at `code_next[2]` before gmin stepping solved it. No run fell
+back to a transient operating point. `rshunt` of 1 TOhm stays in both decks. The held trim gates
+need it in the converter. Without it the cell deck, on the netlist without the clock buffer,
+stopped at 0.65 us with "timestep too small" on `rst_n`.
 
 ## Tolerances
 
