@@ -25,17 +25,18 @@ START and is in PRESET when EN falls at 0.75 us. Its outputs are left open, beca
 static in power-down. The DVDD current is averaged over one LOAD period that opens 0.3 us after
 EN falls.
 
-The logic's window opens 0.3 us after EN falls, not 20 us. Each microsecond of this deck costs
-about 100 CPU seconds, and the logic's current is flat once the clock gate has closed. A 24.8 us
-run of the cell deck (tt models, 85 C, EN falling at 2.0 us, the netlist before the clock buffer
-below) read:
+The window opens 0.3 us after EN falls and not 20 us, because each microsecond of this deck
+costs about 100 CPU seconds and the logic's current is flat once the clock gate has closed. A
+24.8 us run of the cell deck (tt models, 85 C, EN falling at 2.0 us, the netlist before the clock
+buffer below) read:
 
 | window opens after EN falls | 0.2 us | 0.5 us | 1 us | 2 us | 5 us | 10 us | 20 us |
 |---|---|---|---|---|---|---|---|
 | logic current, uA | 0.679 | 0.686 | 0.687 | 0.687 | 0.689 | 0.692 | 0.692 |
 
 The window at 0.3 us therefore reads about 1% below the one at 20 us. That run took 1789 CPU
-seconds. In the bench run at ff_hot the logic read 4.617 uA with the window 0.1 us after EN fell,
+seconds. Its `pd_n` also dropped for one clock while EN was high, from the race described below,
+but it fell after EN fell and the clock gate closed. In the bench run at ff_hot the logic read 4.617 uA with the window 0.1 us after EN fell,
 4.037 uA at 0.2 us and 4.037 uA at 0.3 us.
 
 `flow/logic_spice.py` puts one `sg13g2_buf_16` in front of the clock pins of any net that clocks
@@ -71,26 +72,25 @@ printed before the error.
 ## Results
 
 From the schematic, each corner at 85 C, by
-`signoff sim signoff/caldac.toml pdown --corner CORNER --at temp=85 --out build/signoff/pd_CORNER`.
-The machine was shared with other simulations (load average 9 to 15 on 8 cores), so the CPU
-seconds are high by an unknown factor.
+`signoff sim signoff/caldac.toml pdown --corner CORNER --at temp=85 --out build/signoff/pd_CORNER`
+at reltol 2e-3. The machine was shared with other simulations (load average 9 to 19 on 8 cores),
+so the CPU seconds are high by an unknown factor.
 
 | corner | commit | pd_analog_ua | pd_logic_ua | pd_ua | CPU s, converter | CPU s, cells |
 |---|---|---|---|---|---|---|
-| tt | cfb1c4d | 0.0170 | 0.699 | 0.716 | 263 | 402 |
-| ss_cold | cfb1c4d | 0.0081 | 0.168 | 0.177 | 252 | 408 |
-| ff_hot | 46d34b4 | 0.0661 | 4.037 | 4.104 | 261 | 426 |
+| tt | 4989e95 | 0.0170 | 0.697 | 0.714 | 244 | 308 |
+| ss_cold | 4989e95 | 0.0081 | 0.163 | 0.171 | 249 | 334 |
+| ff_hot | 4989e95 | 0.0661 | 4.050 | 4.116 | 240 | 316 |
 
 The row is met at every corner, with the least margin at ff_hot. There the standard cells leak
-4.04 uA, twice the plan's 2 uA for the logic in power-down, and the total is 0.9 uA under the
+4.05 uA, twice the plan's 2 uA for the logic in power-down, and the total is 0.88 uA under the
 limit. The converter's share stays under 0.07 uA. Just after EN falls its AVDD current reverses
 for a few microseconds (-0.58 uA averaged over 1 to 3.6 us after the edge at ss) while the
-filtered lines discharge, and it is settled well before the window.
+filtered lines discharge, and it has settled well before the window.
 
-Both decks together took 665 CPU seconds at tt in this run, and 602 seconds in an earlier run
-whose cell deck was 0.15 us longer, against the plan's 600. The bench is over its budget until it runs on a free
-machine or gets cheaper. Most of the converter deck's time after EN falls goes to the CLK and
-LOAD edges, about 40 time points a clock period, because each 0.2 ns edge is a breakpoint.
+Both decks together took 552 CPU seconds at tt, against the plan's 600. At reltol 1e-3 they took
+602 and 665 seconds in two runs. Most of the converter deck's time after EN falls goes to the CLK
+and LOAD edges, about 40 time points a clock period, because each 0.2 ns edge is a breakpoint.
 
 ## Operating point
 
@@ -103,9 +103,25 @@ stopped at 0.65 us with "timestep too small" on `rst_n`.
 
 ## Tolerances
 
-Both decks run at the default reltol (1e-3) with KLU and a 20 ns step limit.
+Both decks run at reltol 2e-3 with KLU and a 20 ns step limit. The pairs below differ only in
+reltol. The runs at 1e-3 are bench runs (tt at commit d3b33f9, ss_cold at cfb1c4d, ff_hot at
+46d34b4). Those at 2e-3 for ss_cold and ff_hot are the bench runs above. The others are the same
+decks run again with ngspice alone and reltol changed, on the same shared machine.
 
-TOLERANCES
+| corner | deck | reltol | value, uA | move, uA | margin, uA | CPU s |
+|---|---|---|---|---|---|---|
+| tt | converter | 1e-3 | 0.0170 (analog) | | 4.28 | 228 |
+| tt | converter | 5e-4 | 0.0170 (analog) | under 0.0001 | | 255 |
+| tt | cells | 1e-3 | 0.699 (logic) | | 4.28 | 374 |
+| tt | cells | 5e-4 | 0.707 (logic) | 0.008 | | 444 |
+| tt | cells | 2e-3 | 0.697 (logic) | 0.002 | | 378 |
+| ss_cold | cells | 1e-3 | 0.168 (logic) | | 4.82 | 408 |
+| ss_cold | cells | 2e-3 | 0.163 (logic) | 0.005 | | 334 |
+| ff_hot | cells | 1e-3 | 4.037 (logic) | | 0.90 | 426 |
+| ff_hot | cells | 5e-4 | 4.042 (logic) | 0.004 | | 535 |
+| ff_hot | cells | 2e-3 | 4.050 (logic) | 0.013 | | 316 |
 
-A cell deck at reltol 1e-2 stopped with "timestep too small" on CLK at 1.06 us, on the netlist
-without the clock buffer.
+Every move is under 2% of the margin. The tt runs of the cell deck at 1e-3 and 5e-4 had EN
+falling at 0.9 us, the one at 2e-3 at 0.75 us. A cell deck at reltol 1e-2 stopped with "timestep
+too small" on CLK at 1.06 us, on the netlist without the clock buffer, and 1e-2 was not tried
+again.
