@@ -158,3 +158,29 @@ This is the third recorded attempt at the noise row. Its best figure is 114.0 uV
 build, ss_cold) against 60. The row stays on `signoff/pending` with that figure. The landed
 design gives 529.6 uVrms at tt, 510.1 at ss_cold and 557.3 at ff_hot (noise deck at reltol 1e-4,
 schematic).
+
+# PARK and the narrow rotation in the landed converter
+
+Alongside the third build, the calibration OTA of the second build (PARK, pMOS input pair, 40 kOhm
+R_cal) was put into the landed converter with its first-cut bias lines, and the rotation ran on
+the narrow loop (`wide` low all through ROTATE). It is not in the design yet.
+
+| bench, corner | figure (schematic, `signoff sim`) |
+|---|---|
+| top, tt | linearity 0.151 LSB, fs 2.040 Vpp, wake 24.25 us, 2.115 mW |
+| top, ss_cold | linearity 0.184 LSB, fs 2.028 Vpp, wake 23.40 us, 1.763 mW |
+| pm_cal, tt (before the last two OTA fixes) | burst 1.724 MHz and 64.7 deg, rotation 0.531 MHz and 71.2 deg, PARK follower 0.774 MHz and 61.6 deg |
+| pm_cal, ss_cold (same circuit) | burst 1.888 MHz and 63.6 deg, rotation 0.581 MHz and 68.1 deg, PARK follower 62.2 deg |
+| pm_cal, ff_hot | no figure, the transient operating point stops |
+| spread, ss_cold | not valid, because the deck's R_cal replica still had the landed 10 kOhm geometry |
+
+- The first top run at tt missed wake (25.39 us), because the first burst cells were trimmed
+  while the OTA's PTAT tail reference (0.33 uA, a time constant near 1 us) was still moving and
+  because switching the follower's boost off at its drain kicked IB_OTA by 36 mV at the end of
+  PRESET. The boost is now switched at its gate and the reference branch runs at four times its
+  current, and the runs above are after both fixes. The same slow reference explains the +0.027%
+  one-cell burst residual with a 1 us tail seen in the second build.
+- It stays out of the design until pm_cal prints at ff_hot and the spread bench, with its replica
+  at R_cal's new geometry, has run at ss_cold and ff_hot. With it, the noise bench must take the
+  hold term's crossover from the rotation's pm_cal runs (0.581 MHz at ss_cold above) instead of
+  the wide loop's 1.92 MHz.
