@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who read only the
 specification, the locked limits and the plan and worked concrete cases through it by hand.
 A second reading of the plan added C1 and C2, the plan's second revision added R11 to R15, and
-runs of the converter added C3 and C4. Each row below names the failing case, how much it
+runs of the converter added C3 to C5. Each row below names the failing case, how much it
 matters, what the design does about it and the run that exercises it.
 
 .. list-table::
@@ -151,4 +151,11 @@ matters, what the design does about it and the run that exercises it.
      - blocks function, wake
      - The sequencer applies a loaded code only at a slot boundary in BURST and ROTATE.
      - top bench (code steps during the first rotation pass)
-
+   * - C5
+     - In the sequencer's cell netlist one AND gate drove the gated clock of all 117 flip-flops.
+       Its slow edge let a state flip-flop take its next value early at tt and 85 C, START to
+       PRESET was lost and ``pd_n`` stayed high after EN fell, so the logic never slept.
+     - blocks power_down
+     - The cell netlist puts a kit buffer on any net that clocks more than 16 cells, standing
+       in for the clock tree that the flow will build.
+     - pdown bench (``pd_n`` rising after EN and falling after it in the cell deck)
