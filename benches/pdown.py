@@ -25,10 +25,15 @@ CONVERTER_NAMES = ["en", "pd_n", "cal0", "bias_ok", "i_avdd", "i_dvdd"]
 LOGIC_NAMES = ["en", "pd_n", "i_dvdd"]
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
+# ngspice lowercases a model's string parameters, so d_cosim would miss a path with capitals.
+# The sequencer's image is reached through a link in the run folder instead.
+COSIM = "$ROOT/build/rtl/caldac_seq.vvp"
+COSIM_LINK = "cosim_seq.vvp"
 # A failed operating point falls back to a transient one, which can leave latches
 # metastable, so that counts as a failure too. A singular matrix on the first
 # Newton attempt is not one: gmin stepping follows and reports its own failure.
 FAILURES = re.compile(r"timestep too small|simulation\(s\) aborted|transient op started|"
+                      r"unable to open|mismatched xspice/co-simulator|"
                       r"transient op failed|^\s*error\b|\berror:|no such vector", re.I | re.M)
 
 
@@ -41,6 +46,7 @@ def expand(text, variables):
     """Deck text with $NAME variables replaced. An included file that uses a
     variable itself is copied in, because ngspice reads it as it stands."""
     def substitute(value):
+        value = value.replace(COSIM, COSIM_LINK)
         for name, path in variables.items():
             value = value.replace(f"${name}", str(path))
         return value
@@ -172,6 +178,10 @@ def main():
         "ROOT": ROOT,
     }
     errors = []
+    link = directory / COSIM_LINK
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(ROOT / "build" / "rtl" / "caldac_seq.vvp")
 
     # DECK 1: CONVERTER
     converter = None

@@ -151,6 +151,21 @@ def test_expand_substitutes_and_copies_variable_includes(tmp_path):
     assert f'.model seq d_cosim sim_args=["{tmp_path}/seq.vvp"]' in lines
 
 
+def test_expand_reaches_the_sequencer_image_through_the_run_folder_link(tmp_path):
+    (tmp_path / "shell.spice").write_text(
+        '.model seq d_cosim sim_args=["$ROOT/build/rtl/caldac_seq.vvp"]\n')
+    text = pdown.expand("title\n.include $ROOT/shell.spice\n.end\n", {"ROOT": tmp_path})
+    assert '.model seq d_cosim sim_args=["cosim_seq.vvp"]' in text.splitlines()
+
+
+def test_missing_cosim_image_fails(tmp_path):
+    log = tmp_path / "pdown_converter.log"
+    log.write_text("/tmp/Run/cosim.vvp: Unable to open input file.\n"
+                   "Note: Simulation executed from .control section\n")
+    with pytest.raises(pdown.BenchError, match="nable to open"):
+        pdown.check_log(log)
+
+
 def test_expand_unknown_variable_fails(tmp_path):
     with pytest.raises(pdown.BenchError, match="unknown variable"):
         pdown.expand("title\n.include $OTHER/x.spice\n", {"ROOT": tmp_path})

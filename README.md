@@ -79,10 +79,11 @@ bench's own runs: VDIVG fell through the first burst slots (doc/notes/vdivg-star
 left that cell's trim 0.56% off (doc/notes/code-change-in-slot.md). The planted fault (I-V Miller
 capacitors left out) is caught by pm_iv at every corner.
 
-Two builds of the filtered bias lines, a parked narrow rotation loop and a 40 kOhm R_cal were
-simulated but are not in this design. The first moved linearity at tt to 2.44 LSB with a noise
-estimate of 167.5 uVrms, and with the second bias the converter had no operating point with the
-lines released (doc/notes/quiet-lines-integration.md).
+Three builds of the filtered bias lines, a parked narrow rotation loop and a 40 kOhm R_cal were
+simulated but are not in this design (doc/notes/quiet-lines-integration.md). The third gave a
+noise estimate of 114.6 uVrms at tt and 114.0 at ss_cold, but wake 25.72 us at tt and 25.07 us
+at ff_hot and linearity 1.34 LSB at ss_cold. Longer divider units brought the divider's own
+carry to 0.237 LSB at 3 sigma at tt but lost the wake row (doc/notes/div-carry-mismatch.md).
 
 ## Blocks
 
@@ -115,7 +116,8 @@ make build
 
 `make` runs the top bench at the typical corner and prints its figures. `make test` runs the
 tests of the measurement scripts. `make sim BENCH=noise CORNER=ff_hot` runs one bench at one
-corner, and `make signoff` runs the whole check.
+corner, and `make signoff` runs the whole check. `make crossed` runs each block's shortest bench
+at the crossed corners of `benches/crossed.toml`, outside CI (doc/notes/crossed-corners.md).
 
 The project needs `signoff`, the sign-off tool of this workplace, which judges every bench
 against the locked limits in `signoff/caldac.limits.toml`. Its last line is the verdict, and only
