@@ -42,31 +42,28 @@ spread while every cell is refreshed well within 50 us.
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet). Run F is the whole `.ci/run` of
-commit 0085113 in a fresh clone with an empty HOME on 8 cores, which took 56 minutes and ended
-SIGNOFF OPEN with exit code 0. Its circuits and benches are those of the final commit, whose
-sequencer differs only by a rewrite that yosys proves equivalent (`equiv_induct`), and whose
-other changes are documents and `signoff/pending`. Run G, the whole `.ci/run` of commit c41bd52,
-gave the same top, spread, pm_iv, pm_cal, startup and droop figures; its noise and pdown runs had
-not finished when this was written. Every unmet row is on `signoff/pending`.
+All figures come from the schematic (no layout is drawn yet). Run H is the whole `.ci/run` of
+commit 723094a in a fresh clone with an empty HOME on 8 cores, which took 25 minutes and ended
+SIGNOFF OPEN with exit code 0. The final commit changes only this README and the wording of two
+rows of `signoff/pending`. Every unmet row is on `signoff/pending`.
 
 | row | limit | corners | figure | status | source | run |
 |---|---|---|---|---|---|---|
-| function_tt | at most 0.5 LSB | tt | 0.113 LSB | met | schematic | F |
-| function | at most 0.5 LSB | all | tt 0.113, ss_cold 0.228, ff_hot 0.094 | met | schematic | F |
-| swing | at least 2.0 Vpp | all | tt 2.040, ss_cold 2.028, ff_hot 2.049 | met | schematic | F |
-| wake | at most 25 us | all | tt 24.25, ss_cold 23.40, ff_hot 24.90 | met on the schematic; the row asks for the extracted array | schematic | F |
-| wake_fast (stretch) | at most 15 us | all | as wake | missed | schematic | F |
+| function_tt | at most 0.5 LSB | tt | 0.113 LSB | met | schematic | H |
+| function | at most 0.5 LSB | all | tt 0.113, ss_cold 0.228, ff_hot 0.094 | met | schematic | H |
+| swing | at least 2.0 Vpp | all | tt 2.040, ss_cold 2.028, ff_hot 2.049 | met | schematic | H |
+| wake | at most 25 us | all | tt 24.25, ss_cold 23.40, ff_hot 24.90 | met on the schematic; the row asks for the extracted array | schematic | H |
+| wake_fast (stretch) | at most 15 us | all | as wake | missed | schematic | H |
 | refresh | at most 50 us | tt | logic bench not built | open | | |
-| cal_spread | at most 0.06 % | ss_cold, ff_hot | ss_cold 0.007 to 0.025 (3 samples), ff_hot no value (the transient operating point of every sample stops) | open | schematic | F |
-| uncal_spread (printed) | none | ss_cold, ff_hot | ss_cold 0.20 to 0.28 %, ff_hot no value | printed | schematic | F |
-| droop | at most 0.03 % | ff_hot | 0.00104 % | met | schematic | F |
-| pm_iv | at least 55 deg | all | tt 65.9, ss_cold 71.2, ff_hot 59.2 | met | schematic | F |
-| pm_cal | at least 55 deg | all | tt 60.3, ss_cold 62.2, ff_hot 59.0 | met | schematic | F |
-| bias_start | at most 5 us | all | tt 1.78, ss_cold 1.89, ff_hot no figure (bias_ok 35 ns before VTRIM0 settles) | open | schematic | F |
-| noise (estimate) | at most 60 uVrms | all | tt no value (operating point), ss_cold 510.1, ff_hot no value (operating point) | missed | schematic | F |
-| power_active | at most 3.0 mW | tt | 2.09 mW (logic 0.046 mW from OpenSTA) | met | schematic | F |
-| power_down | at most 5 uA | all, 85 C | no value: every corner's deck runs past its 30 minutes | open | schematic | F |
+| cal_spread | at most 0.06 % | ss_cold, ff_hot | ss_cold 0.007 to 0.025 (3 of 3 samples), ff_hot no value (0 of 3 samples) | open | schematic | H |
+| uncal_spread (printed) | none | ss_cold, ff_hot | ss_cold 0.20 to 0.28 %, ff_hot no value | printed | schematic | H |
+| droop | at most 0.03 % | ff_hot | 0.00104 % | met | schematic | H |
+| pm_iv | at least 55 deg | all | tt 65.9, ss_cold 71.2, ff_hot 59.2 | met | schematic | H |
+| pm_cal | at least 55 deg | all | tt 60.3, ss_cold 62.2, ff_hot 59.0 | met | schematic | H |
+| bias_start | at most 5 us | all | tt 1.78, ss_cold 1.89, ff_hot 1.75 | met | schematic | H |
+| noise (estimate) | at most 60 uVrms | all | tt 529.6, ss_cold 510.1, ff_hot 557.3 | missed | schematic | H |
+| power_active | at most 3.0 mW | tt | 2.09 mW (logic 0.046 mW from OpenSTA) | met | schematic | H |
+| power_down | at most 5 uA | all, 85 C | tt 0.714, ss_cold 0.171, ff_hot 4.116 | met | schematic | H |
 | sndr | at least 68 dB | all | model not built | open | | |
 | sfdr (stretch) | at least 80 dB | all | model not built | open | | |
 | model_agree | at most 0.5 LSB | all | model not built | open | | |
@@ -77,7 +74,8 @@ The wake row is met at every corner on the schematic since three faults were fou
 bench's own runs: VDIVG fell through the first burst slots (doc/notes/vdivg-start.md), VTRIM0 sat
 45 to 130 mV from the trims (doc/notes/vtrim0-replica.md), and a code step inside a rotation slot
 left that cell's trim 0.56% off (doc/notes/code-change-in-slot.md). The planted fault (I-V Miller
-capacitors left out) is caught by pm_iv at every corner.
+capacitors left out) is caught by pm_iv at every corner. signoff noted that the pm_cal deck and
+the noise deck at ff_hot reached their operating points only through ngspice's transient fallback.
 
 Three builds of the filtered bias lines, a parked narrow rotation loop and a 40 kOhm R_cal were
 simulated but are not in this design (doc/notes/quiet-lines-integration.md). The third gave a
@@ -127,23 +125,22 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 ## CPU time
 
 Each ngspice run uses one thread. The top and spread decks run at reltol 1e-4 with KLU and a
-20 ns print step, chosen from runs with reltol halved (doc/notes/bench-tolerances.md). The times
-below are wall times read from the run folders. Run G is the whole `.ci/run` of commit c41bd52
-(same circuits and benches as run F) with eight runs sharing the eight cores, so its times are
-close to each run's CPU time. It had not finished its noise and pdown runs when these tables were
-written, so those two rows come from run F, when other simulations loaded the machine past its
-cores and times ran up to about 1.3 times longer.
+20 ns print step, and the noise deck at reltol 1e-4, each chosen from runs with reltol halved
+(doc/notes/bench-tolerances.md). The times below are wall times read from the run folders of run
+H, in which eight runs shared the eight cores, so they are close to each run's CPU time. The
+power-down bench prints the CPU time of its two decks itself.
 
 | bench | deck length | seconds at tt | budget |
 |---|---|---|---|
-| top | 52.1 us transient | 1077 (ss_cold 1064, ff_hot 1117), run G | 900 |
-| spread (one sample) | 47 us transient | 935 to 954 at ss_cold; ff_hot stops in its operating point after about 40, run G | 900 |
-| pdown | 29.2 us transient with 5300 cell transistors | past its 30 minutes at every corner, run F | 600 |
-| noise | three .noise runs | 747 before its operating point fails (ss_cold 579, ff_hot 1085), run F | 120 |
-| pm_iv | six AC runs | 126 (ss_cold 131, ff_hot 113), run G | 120 |
-| pm_cal | six AC runs | 257 (ss_cold 239, ff_hot 217), run G | 120 |
-| droop (ff_hot) | 60 us transient | 243, run G | 120 |
-| startup | two transients | 95 (ss_cold 112, ff_hot 112), run G | 120 |
+| top | 52.1 us transient | 993 (ss_cold 979, ff_hot 1022) | 900 |
+| spread (one sample) | 47 us transient | 872 to 918 at ss_cold; ff_hot stops in its operating point after about 35 | 900 |
+| pdown (both decks) | converter 29.2 us, cells 1.5 us | 462 (192 + 270; ss_cold 460, ff_hot 468) | 600 |
+| noise | three .noise runs | 53 (ss_cold 477, ff_hot 210 with the transient operating point) | 120 |
+| pm_iv | six AC runs | 128 (ss_cold 115, ff_hot 92) | 120 |
+| pm_cal | six AC runs | 241 (ss_cold 247, ff_hot 204) | 120 |
+| droop (ff_hot) | 60 us transient | 212 | 120 |
+| startup | two transients | 91 (ss_cold 95, ff_hot 101) | 120 |
 
-The whole `.ci/run` of run F took 56 minutes of wall time on 8 cores, most of it the three pdown
-runs, which stop at their 30 minute limit.
+The whole `.ci/run` of run H took 25 minutes of wall time on 8 cores and 154 minutes of user CPU
+time (about 9,250 CPU seconds, against the plan's 12,000 for the whole check). Top, two spread
+samples, pm_iv, pm_cal and droop are over their own budgets and are listed in `signoff/pending`.

@@ -53,3 +53,10 @@ of the same size). Main and trim then carry IREF at the cell's own V_DS, as a tr
   schematic: the core settled 0.42 us before bias_ok at ff_hot, 1.11 us at tt and 1.86 us at
   ss_cold, and the last line (VTRIM0 at every corner) 2.86 us (tt), 3.56 us (ss_cold) and 2.24 us
   (ff_hot) before the first trim. bias_start read 1.78, 1.89 and 1.75 us.
+- The ff_hot spread samples still stop before their transient starts. In scratch copies of the
+  deck of sample 3 at ff_hot (`op` alone), Newton, gmin and source stepping failed in power-down
+  and the transient operating point stopped with timestep too small, reported at the core's
+  pnpMPA, which carries no current then. A 1 GOhm bleed from AVDD to each pnp emitter, or an
+  off pMOS there, let the transient operating point finish, but Newton then failed again from
+  it, with singular-matrix warnings at the bias_ok down shifter and an rppd's internal node. No
+  change was made to the design, and the row stays without an ff_hot figure.
