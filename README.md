@@ -44,8 +44,8 @@ spread while every cell is refreshed well within 50 us.
 
 All figures come from the schematic (no layout is drawn yet). Run H is the whole `.ci/run` of
 commit 723094a in a fresh clone with an empty HOME on 8 cores, which took 25 minutes and ended
-SIGNOFF OPEN with exit code 0. The final commit changes only this README, one note and the wording of two
-rows of `signoff/pending`. Every unmet row is on `signoff/pending`.
+SIGNOFF OPEN with exit code 0. The final commit changes only this README, one note and the wording
+of two rows of `signoff/pending`. Every unmet row is on `signoff/pending`.
 
 | row | limit | corners | figure | status | source | run |
 |---|---|---|---|---|---|---|
