@@ -181,7 +181,7 @@ def main():
     link = directory / COSIM_LINK
     if link.is_symlink() or link.exists():
         link.unlink()
-    link.symlink_to(ROOT / "build" / "rtl" / "caldac_seq.vvp")
+    link.symlink_to(COSIM.replace("$ROOT", str(ROOT)))
 
     # DECK 1: CONVERTER
     converter = None
