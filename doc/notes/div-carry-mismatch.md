@@ -37,7 +37,8 @@ with it.
 Units of 1.5 um by 2 x 16 um, in the divider and in the VDIVG replica, were built with a rebuilt
 VDIVG path: the follower drives VDIVG directly from a matched nMOS diode near 1.9 V, and an
 80 kOhm sink pulls VDIVG while `fast` is high, because the doubled gate area otherwise held DIV
-and VDIVG at AVDD for over 10 us after enable. Schematic figures of that build:
+and VDIVG at AVDD for over 10 us after enable. Schematic figures of that build (commit 8d0096e,
+not on main; 30-sample deck and one `signoff sim` top run a corner):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|

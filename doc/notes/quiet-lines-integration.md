@@ -117,7 +117,9 @@ inductor from each line to its core node in the DC decks of this build. It is a 
 leakage offset of the released line is that current over the series device's g_ds in the same
 operating point.
 
-## Results (schematic, `signoff sim`, one run each)
+## Results
+
+Schematic, one `signoff sim` run each, of the third build's commit ccc89bb, which is not on main.
 
 | bench, corner | figure |
 |---|---|
@@ -165,7 +167,7 @@ Alongside the third build, the calibration OTA of the second build (PARK, pMOS i
 R_cal) was put into the landed converter with its first-cut bias lines, and the rotation ran on
 the narrow loop (`wide` low all through ROTATE). It is not in the design yet.
 
-| bench, corner | figure (schematic, `signoff sim`) |
+| bench, corner | figure (schematic, one `signoff sim` run each, commits 04dc8b3 and 1416ce7, not on main) |
 |---|---|
 | top, tt | linearity 0.151 LSB, fs 2.040 Vpp, wake 24.25 us, 2.115 mW |
 | top, ss_cold | linearity 0.184 LSB, fs 2.028 Vpp, wake 23.40 us, 1.763 mW |
