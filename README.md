@@ -42,28 +42,29 @@ spread while every cell is refreshed well within 50 us.
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet). Run H is the whole `.ci/run` of
-commit 723094a in a fresh clone with an empty HOME on 8 cores, which took 25 minutes and ended
-SIGNOFF OPEN with exit code 0. The final commit changes only this README, one note and the wording
-of two rows of `signoff/pending`. Every unmet row is on `signoff/pending`.
+All figures come from the schematic (no layout is drawn yet). Run I is the whole `.ci/run` of
+commit 3270324 in a fresh clone with an empty HOME on 8 cores, which took 25 minutes and ended
+SIGNOFF OPEN with exit code 0. The commits after it change only this README, two notes and the
+wording of two rows of `signoff/pending`. Run H, the whole `.ci/run` of the commit before it, gave
+the same figures. Every unmet row is on `signoff/pending`.
 
 | row | limit | corners | figure | status | source | run |
 |---|---|---|---|---|---|---|
-| function_tt | at most 0.5 LSB | tt | 0.113 LSB | met | schematic | H |
-| function | at most 0.5 LSB | all | tt 0.113, ss_cold 0.228, ff_hot 0.094 | met | schematic | H |
-| swing | at least 2.0 Vpp | all | tt 2.040, ss_cold 2.028, ff_hot 2.049 | met | schematic | H |
-| wake | at most 25 us | all | tt 24.25, ss_cold 23.40, ff_hot 24.90 | met on the schematic; the row asks for the extracted array | schematic | H |
-| wake_fast (stretch) | at most 15 us | all | as wake | missed | schematic | H |
+| function_tt | at most 0.5 LSB | tt | 0.113 LSB | met | schematic | I |
+| function | at most 0.5 LSB | all | tt 0.113, ss_cold 0.228, ff_hot 0.094 | met | schematic | I |
+| swing | at least 2.0 Vpp | all | tt 2.040, ss_cold 2.028, ff_hot 2.049 | met | schematic | I |
+| wake | at most 25 us | all | tt 24.25, ss_cold 23.40, ff_hot 24.90 | met on the schematic; the row asks for the extracted array | schematic | I |
+| wake_fast (stretch) | at most 15 us | all | as wake | missed | schematic | I |
 | refresh | at most 50 us | tt | logic bench not built | open | | |
-| cal_spread | at most 0.06 % | ss_cold, ff_hot | ss_cold 0.007 to 0.025 (3 of 3 samples), ff_hot no value (0 of 3 samples) | open | schematic | H |
-| uncal_spread (printed) | none | ss_cold, ff_hot | ss_cold 0.20 to 0.28 %, ff_hot no value | printed | schematic | H |
-| droop | at most 0.03 % | ff_hot | 0.00104 % | met | schematic | H |
-| pm_iv | at least 55 deg | all | tt 65.9, ss_cold 71.2, ff_hot 59.2 | met | schematic | H |
-| pm_cal | at least 55 deg | all | tt 60.3, ss_cold 62.2, ff_hot 59.0 | met | schematic | H |
-| bias_start | at most 5 us | all | tt 1.78, ss_cold 1.89, ff_hot 1.75 | met | schematic | H |
-| noise (estimate) | at most 60 uVrms | all | tt 529.6, ss_cold 510.1, ff_hot 557.3 | missed | schematic | H |
-| power_active | at most 3.0 mW | tt | 2.09 mW (logic 0.046 mW from OpenSTA) | met | schematic | H |
-| power_down | at most 5 uA | all, 85 C | tt 0.714, ss_cold 0.171, ff_hot 4.116 | met | schematic | H |
+| cal_spread | at most 0.06 % | ss_cold, ff_hot | ss_cold 0.007 to 0.025 (3 of 3 samples), ff_hot no value (0 of 3 samples) | open | schematic | I |
+| uncal_spread (printed) | none | ss_cold, ff_hot | ss_cold 0.20 to 0.28 %, ff_hot no value | printed | schematic | I |
+| droop | at most 0.03 % | ff_hot | 0.00104 % | met | schematic | I |
+| pm_iv | at least 55 deg | all | tt 65.9, ss_cold 71.2, ff_hot 59.2 | met | schematic | I |
+| pm_cal | at least 55 deg | all | tt 60.3, ss_cold 62.2, ff_hot 59.0 | met | schematic | I |
+| bias_start | at most 5 us | all | tt 1.78, ss_cold 1.89, ff_hot 1.75 | met | schematic | I |
+| noise (estimate) | at most 60 uVrms | all | tt 529.6, ss_cold 510.1, ff_hot 557.3 | missed | schematic | I |
+| power_active | at most 3.0 mW | tt | 2.09 mW (logic 0.046 mW from OpenSTA) | met | schematic | I |
+| power_down | at most 5 uA | all, 85 C | tt 0.714, ss_cold 0.171, ff_hot 4.116 | met | schematic | I |
 | sndr | at least 68 dB | all | model not built | open | | |
 | sfdr (stretch) | at least 80 dB | all | model not built | open | | |
 | model_agree | at most 0.5 LSB | all | model not built | open | | |
@@ -127,20 +128,20 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 Each ngspice run uses one thread. The top and spread decks run at reltol 1e-4 with KLU and a
 20 ns print step, and the noise deck at reltol 1e-4, each chosen from runs with reltol halved
 (doc/notes/bench-tolerances.md). The times below are wall times read from the run folders of run
-H, in which eight runs shared the eight cores, so they are close to each run's CPU time. The
+I, in which eight runs shared the eight cores, so they are close to each run's CPU time. The
 power-down bench prints the CPU time of its two decks itself.
 
 | bench | deck length | seconds at tt | budget |
 |---|---|---|---|
-| top | 52.1 us transient | 993 (ss_cold 979, ff_hot 1022) | 900 |
-| spread (one sample) | 47 us transient | 872 to 918 at ss_cold; ff_hot stops in its operating point after about 35 | 900 |
-| pdown (both decks) | converter 29.2 us, cells 1.5 us | 462 (192 + 270; ss_cold 460, ff_hot 468) | 600 |
-| noise | three .noise runs | 53 (ss_cold 477, ff_hot 210 with the transient operating point) | 120 |
-| pm_iv | six AC runs | 128 (ss_cold 115, ff_hot 92) | 120 |
-| pm_cal | six AC runs | 241 (ss_cold 247, ff_hot 204) | 120 |
-| droop (ff_hot) | 60 us transient | 212 | 120 |
-| startup | two transients | 91 (ss_cold 95, ff_hot 101) | 120 |
+| top | 52.1 us transient | 998 (ss_cold 972, ff_hot 1039) | 900 |
+| spread (one sample) | 47 us transient | 846 to 889 at ss_cold; ff_hot stops in its operating point after about 30 | 900 |
+| pdown (both decks) | converter 29.2 us, cells 1.5 us | 478 (214 + 264; ss_cold 481, ff_hot 475) | 600 |
+| noise | three .noise runs | 68 (ss_cold 484, ff_hot 235 with the transient operating point) | 120 |
+| pm_iv | six AC runs | 111 (ss_cold 114, ff_hot 104) | 120 |
+| pm_cal | six AC runs | 251 (ss_cold 257, ff_hot 210) | 120 |
+| droop (ff_hot) | 60 us transient | 167 | 120 |
+| startup | two transients | 91 (ss_cold 100, ff_hot 99) | 120 |
 
-The whole `.ci/run` of run H took 25 minutes of wall time on 8 cores and 154 minutes of user CPU
-time (about 9,250 CPU seconds, against the plan's 12,000 for the whole check). Top, two spread
-samples, pm_iv, pm_cal and droop are over their own budgets and are listed in `signoff/pending`.
+The whole `.ci/run` of run I took 25 minutes of wall time on 8 cores and 161 minutes of user CPU
+time (about 9,700 CPU seconds, against the plan's 12,000 for the whole check). Top, pm_cal and
+droop are over their own budgets and are listed in `signoff/pending`.
