@@ -44,6 +44,14 @@ module caldac_seq #(
     logic [14:0] lfsr, lfsr_next;
     logic [11:0] code_held, code_next;
 
+    // ASYNCHRONOUS CLEAR
+    // EN low clears every flop at once, so pd_n falls and READY clears with CLK
+    // stopped. The release needs no synchroniser because EN is synchronous to CLK,
+    // and the next rising edge takes OFF to START.
+    logic clear_n;
+
+    assign clear_n = rst_n && en;
+
     // ROOT CLOCK GATE
     logic gclk;
 
@@ -56,9 +64,9 @@ module caldac_seq #(
     // BIAS_OK SYNCHRONISER
     logic [1:0] bias_ok_sync;
 
-    always_ff @(posedge gclk or negedge rst_n)
-        if (!rst_n) bias_ok_sync <= '0;
-        else        bias_ok_sync <= {bias_ok_sync[0], bias_ok};
+    always_ff @(posedge gclk or negedge clear_n)
+        if (!clear_n) bias_ok_sync <= '0;
+        else          bias_ok_sync <= {bias_ok_sync[0], bias_ok};
 
     function automatic logic [14:0] lfsr_step(input logic [14:0] value);
         return {value[13:0], value[14] ^ value[13]};  // x^15 + x^14 + 1
@@ -72,64 +80,66 @@ module caldac_seq #(
         lfsr_next     = lfsr;
         code_next     = load ? code : code_held;
 
-        if (!en) begin
-            state_next = OFF;
-            phase_next = '0;
-            slot_next  = '0;
-        end else begin
-            case (state)
-                OFF: begin
-                    state_next = START;
-                    lfsr_next  = LFSR_SEED;
+        case (state)
+            OFF: begin
+                state_next = START;
+                lfsr_next  = LFSR_SEED;
+            end
+
+            // After a short OFF bias_ok can still be high from the last enable, so
+            // START ends only once bias_ok has read low and then high again. The
+            // first phase skips the cleared synchroniser, and phase 1 waits for low.
+            START:
+                if (phase == 0)
+                    phase_next = 4'd1;
+                else if (phase == 1) begin
+                    if (!bias_ok_sync[1])
+                        phase_next = 4'd2;
+                end else if (bias_ok_sync[1]) begin
+                    state_next = PRESET;
+                    phase_next = '0;
                 end
 
-                START:
-                    if (bias_ok_sync[1]) begin
-                        state_next = PRESET;
-                        phase_next = '0;
-                    end
+            PRESET:
+                if (phase == PRESET_CLOCKS - 1) begin
+                    state_next = BURST;
+                    phase_next = '0;
+                    slot_next  = '0;
+                end else
+                    phase_next = phase + 4'd1;
 
-                PRESET:
-                    if (phase == PRESET_CLOCKS - 1) begin
-                        state_next = BURST;
-                        phase_next = '0;
-                        slot_next  = '0;
+            BURST:
+                if (phase == BURST_SLOT - 1) begin
+                    phase_next = '0;
+                    if (slot == CELLS - 1) begin
+                        state_next    = ROTATE;
+                        backward_next = lfsr[14];
+                        slot_next     = lfsr[14] ? 5'(CELLS - 1) : 5'd0;
+                        lfsr_next     = lfsr_step(lfsr);
                     end else
-                        phase_next = phase + 4'd1;
+                        slot_next = slot + 5'd1;
+                end else
+                    phase_next = phase + 4'd1;
 
-                BURST:
-                    if (phase == BURST_SLOT - 1) begin
-                        phase_next = '0;
-                        if (slot == CELLS - 1) begin
-                            state_next    = ROTATE;
-                            backward_next = lfsr[14];
-                            slot_next     = lfsr[14] ? 5'(CELLS - 1) : 5'd0;
-                            lfsr_next     = lfsr_step(lfsr);
-                        end else
-                            slot_next = slot + 5'd1;
+            ROTATE:
+                if (phase == ROTATE_SLOT - 1) begin
+                    phase_next = '0;
+                    if (backward ? slot == 0 : slot == CELLS - 1) begin
+                        backward_next = lfsr[14];
+                        slot_next     = lfsr[14] ? 5'(CELLS - 1) : 5'd0;
+                        lfsr_next     = lfsr_step(lfsr);
                     end else
-                        phase_next = phase + 4'd1;
+                        slot_next = backward ? slot - 5'd1 : slot + 5'd1;
+                end else
+                    phase_next = phase + 4'd1;
 
-                ROTATE:
-                    if (phase == ROTATE_SLOT - 1) begin
-                        phase_next = '0;
-                        if (backward ? slot == 0 : slot == CELLS - 1) begin
-                            backward_next = lfsr[14];
-                            slot_next     = lfsr[14] ? 5'(CELLS - 1) : 5'd0;
-                            lfsr_next     = lfsr_step(lfsr);
-                        end else
-                            slot_next = backward ? slot - 5'd1 : slot + 5'd1;
-                    end else
-                        phase_next = phase + 4'd1;
-
-                default:
-                    state_next = OFF;
-            endcase
-        end
+            default:
+                state_next = OFF;
+        endcase
     end
 
-    always_ff @(posedge gclk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge gclk or negedge clear_n)
+        if (!clear_n) begin
             state     <= OFF;
             phase     <= '0;
             slot      <= '0;
@@ -147,8 +157,7 @@ module caldac_seq #(
 
     // OUTPUT DECODE
     // Outputs are decoded from the next state and registered, so every analog
-    // control changes on a clock edge without glitches and EN low reaches OFF
-    // on the first edge.
+    // control changes on a clock edge or falls with the clear, without glitches.
     logic [14:0]      msb_next;
     logic [7:0]       lsb_next;
     logic [11:0]      code_applied, applied_next;
@@ -216,8 +225,8 @@ module caldac_seq #(
         end
     end
 
-    always_ff @(posedge gclk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge gclk or negedge clear_n)
+        if (!clear_n) begin
             code_applied <= '0;
             cell_on  <= '0;
             cell_cal <= '0;
