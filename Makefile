@@ -52,7 +52,8 @@ benches/seq_shell.spice: benches/gen_seq_shell.py
 	$(PYTHON) $<
 
 # CHECKS
-test:
+# The enable test also runs on the synthesised netlist.
+test: build/logic/caldac_seq.v
 	$(PYTHON) -m pytest -q tests
 
 sim: build

@@ -1,6 +1,13 @@
 // Checks power-down and re-enable of the sequencer with CLK running and stopped.
 `timescale 1ns / 1ps
 
+// The synthesised netlist keeps the gated clock under its hierarchical name.
+`ifdef GATES
+`define GATED_CLOCK dut.\clock_gate.gclk
+`else
+`define GATED_CLOCK dut.gclk
+`endif
+
 module seq_enable_tb;
 
     localparam real CLOCK_NS     = 1.0e3 / 6.144;
@@ -57,7 +64,7 @@ module seq_enable_tb;
             fail("START ended on a bias_ok that did not fall and rise again since pd_n rose");
 
     // The gated clock rises only with CLK, and never while EN is low.
-    always @(posedge dut.gclk) begin
+    always @(posedge `GATED_CLOCK ) begin
         if (!en)
             fail("gated clock rose while EN was low");
         if ($realtime != clock_rose)

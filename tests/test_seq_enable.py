@@ -1,3 +1,4 @@
+import os
 import pathlib
 import re
 import subprocess
@@ -5,7 +6,10 @@ import subprocess
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-SOURCES = ["tb/seq_enable_tb.sv", "rtl/caldac_seq.sv", "rtl/caldac_thermo.sv"]
+TESTBENCH = "tb/seq_enable_tb.sv"
+RTL = ["rtl/caldac_seq.sv", "rtl/caldac_thermo.sv"]
+GATES = "build/logic/caldac_seq.v"  # from 'make build', which 'make test' runs first
+CELL_MODELS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 FAILURES = re.compile(r"^failures = (\d+)$", re.M)
 FINISHED = re.compile(r"^finished at ", re.M)
 
@@ -46,12 +50,24 @@ def test_time_out_fails():
 
 
 # ENABLE TESTBENCH
-def test_enable_and_power_down(tmp_path):
-    image = tmp_path / "seq_enable.vvp"
-    compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(image), *SOURCES],
-                                 cwd=ROOT, capture_output=True, text=True)
+def simulate(directory, sources, defines=()):
+    image = directory / "seq_enable.vvp"
+    command = ["iverilog", "-g2012", *(f"-D{name}" for name in defines), "-o", str(image), *sources]
+    compile_run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert compile_run.returncode == 0, compile_run.stderr
     run = subprocess.run(["vvp", "-n", str(image)], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
     assert "FAIL" not in run.stdout, run.stdout
     assert failures(run.stdout) == 0, run.stdout
+
+
+def test_enable_and_power_down_rtl(tmp_path):
+    simulate(tmp_path, [TESTBENCH, *RTL])
+
+
+def test_enable_and_power_down_gates(tmp_path):
+    assert (ROOT / GATES).is_file(), f"{GATES} missing; run 'make build' first"
+    assert "PDK_ROOT" in os.environ, "PDK_ROOT is not set"
+    models = pathlib.Path(os.environ["PDK_ROOT"]) / CELL_MODELS
+    simulate(tmp_path, [TESTBENCH, GATES, str(models / "sg13g2_udp.v"), str(models / "sg13g2_stdcell.v")],
+             defines=["GATES"])
