@@ -18,6 +18,11 @@ CLOCK_PIN = "CLK"
 CLOCK_FANOUT = 16
 CLOCK_BUFFER = ("sg13g2_buf_16", "A", "X")
 
+# The asynchronous clear (RST_N and EN) gets the same, standing in for the
+# flow's buffering of a high-fanout net. Released through one sg13g2_and2_1 into
+# 117 clear pins, it stopped the cell deck with timestep too small.
+CLEAR_PIN = "RESET_B"
+
 IDENTIFIER = r"(?:\\\S+\s|[A-Za-z_][A-Za-z0-9_$]*)"
 NET = re.compile(r"\s*(" + IDENTIFIER + r")\s*(?:\[\s*(\d+)\s*\])?\s*$")
 MODULE = re.compile(r"\bmodule\s+(\w+)\s*\((.*?)\)\s*;(.*?)\bendmodule\b", re.S)
@@ -137,24 +142,38 @@ def resolve(aliases, ports):
     return find, joined
 
 
-def buffer_clocks(instances):
-    """Instances with a clock buffer between every heavily loaded clock net and its clock pins."""
-    fanout = collections.Counter(pins[CLOCK_PIN] for _, _, pins in instances if CLOCK_PIN in pins)
+def buffer_nets(instances, pin, kind):
+    """Instances with a buffer between every net that drives more than CLOCK_FANOUT of pin and those pins."""
+    fanout = collections.Counter(pins[pin] for _, _, pins in instances if pin in pins)
     heavy = sorted(net for net, count in fanout.items() if count > CLOCK_FANOUT)
+    taken = {net for _, _, pins in instances for net in pins.values()}
+    clash = [net for net in heavy if f"{net}_buffered" in taken]
+    if clash:
+        raise NetlistError(f"net {clash[0]}_buffered exists already")
     buffered = []
     for cell, instance, pins in instances:
-        if pins.get(CLOCK_PIN) in heavy:
-            pins = dict(pins, **{CLOCK_PIN: f"{pins[CLOCK_PIN]}_buffered"})
+        if pins.get(pin) in heavy:
+            pins = dict(pins, **{pin: f"{pins[pin]}_buffered"})
         buffered.append((cell, instance, pins))
     cell, source, drain = CLOCK_BUFFER
     for net in heavy:
-        buffered.append((cell, f"clock_buffer_{net}", {source: net, drain: f"{net}_buffered"}))
+        buffered.append((cell, f"{kind}_buffer_{net}", {source: net, drain: f"{net}_buffered"}))
     return buffered
+
+
+def buffer_clocks(instances):
+    """Instances with a clock buffer between every heavily loaded clock net and its clock pins."""
+    return buffer_nets(instances, CLOCK_PIN, "clock")
+
+
+def buffer_clears(instances):
+    """Instances with a buffer between every heavily loaded clear net and its clear pins."""
+    return buffer_nets(instances, CLEAR_PIN, "clear")
 
 
 def subcircuit(module, ports, instances, aliases, cells):
     find, joined = resolve(aliases, ports)
-    instances = buffer_clocks(instances)
+    instances = buffer_clears(buffer_clocks(instances))
     used = sorted({cell for cell, _, _ in instances})
     missing = [cell for cell in used if cell not in cells]
     if missing:
