@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who read only the
 specification, the locked limits and the plan and worked concrete cases through it by hand.
 A second reading of the plan added C1 and C2, the plan's second revision added R11 to R15, and
-runs of the converter added C3 to C5. Each row below names the failing case, how much it
-matters, what the design does about it and the run that exercises it.
+runs of the converter added C3 to C5. The review of the landed converter added C6 to C12, and
+a reading of the plan's answer to it added V1 to V5. Each row below names the failing case, how
+much it matters, what the design does about it and the run that exercises it.
 
 .. list-table::
    :header-rows: 1
@@ -159,3 +160,32 @@ matters, what the design does about it and the run that exercises it.
      - The cell netlist puts a kit buffer on any net that clocks more than 16 cells, standing
        in for the clock tree that the flow will build.
      - pdown bench (``pd_n`` rising after EN and falling after it in the cell deck)
+   * - C11
+     - ``pd_n`` was a registered output, so EN low reached power-down only at the next rising
+       CLK edge. A system that stops CLK as it drops EN left the converter on (553 uA at ff_hot
+       in the review's run of the schematic).
+     - blocks power_down
+     - EN low clears every flip-flop of the sequencer asynchronously, so ``pd_n`` falls without
+       a clock edge. The release stays synchronous, and the first rising edge after EN rises
+       takes OFF to START.
+     - ``tb/seq_enable_tb.sv`` (EN low with CLK running, stopped low and stopped high); one
+       run of the power-down converter deck with CLK stopped (doc/notes/seq-enable-clear.md)
+   * - C12
+     - The ``bias_ok`` synchroniser was cleared only by RST_N. After EN fell and rose again,
+       START lasted one clock and the second burst trimmed every cell on a bias that was still
+       restarting (OUT about 375 LSB low in the review's run of the top deck, schematic).
+     - blocks function after a re-enable
+     - The synchroniser clears with EN, and START ends only after ``bias_ok`` has read low and
+       then high, so a ``bias_ok`` left high from the last enable is never taken.
+     - ``tb/seq_enable_tb.sv`` (re-enable after one clock and after 5 us, ``bias_ok`` falling
+       600 ns after ``pd_n``); one run of the top deck with EN dropped after READY twice
+       (doc/notes/seq-enable-clear.md)
+   * - V1
+     - An asynchronous path that forced only the state to OFF would close the root clock gate
+       at once, so READY, the cell controls and the synchroniser would keep their values
+       through OFF and the next START would end after one clock.
+     - blocks logic_bench and function after a re-enable
+     - The clear reaches every flip-flop, outputs and synchroniser included. The clock gate's
+       latch is not cleared, so ``gclk`` never shows an edge that CLK did not make.
+     - ``tb/seq_enable_tb.sv`` (every output and the synchroniser read right after EN falls and
+       three clocks later, and no ``gclk`` edge while EN is low)
