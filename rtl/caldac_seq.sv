@@ -53,6 +53,7 @@ module caldac_seq #(
     assign clear_n = rst_n && en;
 
     // ROOT CLOCK GATE
+    // Its latch is left off the clear, so gclk changes only with CLK.
     logic gclk;
 
     caldac_clock_gate clock_gate (
