@@ -17,8 +17,9 @@ and then high:
 | 1 | bias_ok read low |
 | 2 | bias_ok read high, then PRESET |
 
-From power-down bias_ok is low at the first sample, so START ends on the same edge as before. With
-bias_ok rising 1.8 us after EN in Icarus, READY rose at 21728.46 ns with the old and the new RTL.
+After reset or a long OFF bias_ok is low at the first sample, so START ends on the same edge as
+before. With bias_ok rising 1.8 us after EN in Icarus, READY rose at 21728.46 ns with the old and
+the new RTL.
 
 Note that START waits for as long as bias_ok stays high. The bias must drop bias_ok whenever
 `pd_n` has been low, even for one clock. The landed bias does so because `pd_n` low discharges its
@@ -32,12 +33,12 @@ at OFF, so the enable is EN itself.
 
 | EN | CLK | gclk |
 |---|---|---|
-| falls | high | the latch holds 1 and `gclk` falls with CLK; no rising edge follows |
-| falls | low | the latch takes 0 while the AND gate sees CLK low; `gclk` stays low |
-| falls | stopped high | `gclk` stays high with the flip-flops held in clear, and falls with CLK |
+| falls | high | the latch holds 1 until CLK falls, and `gclk` falls with CLK |
+| falls | low | the latch takes 0 while the AND gate sees CLK low, and `gclk` stays low |
+| falls | stopped high | `gclk` stays high, with the flip-flops held in clear, until CLK falls |
 | falls | stopped low | `gclk` stays low |
-| rises | high, as specified | the latch holds 0 until CLK falls; the next rising edge is the first `gclk` edge |
-| rises | low or stopped low | the latch takes 1 while the AND gate sees CLK low; the next rising edge is the first |
+| rises | high (as specified) | the latch holds 0 until CLK falls, and the next rising edge is the first `gclk` edge |
+| rises | low or stopped low | the latch takes 1 while the AND gate sees CLK low, and the next rising edge is the first |
 
 If EN falls within a clock-to-output delay of a rising edge, a control that changes on that edge
 can show a pulse as short as the difference between the clock path and the clear path. This
@@ -75,13 +76,95 @@ cell models. It prints `failures = N`.
 
 | case | checked |
 |---|---|
-| first enable | START ends on a bias_ok that fell and rose after `pd_n` rose; READY rises |
-| EN low just after a rising edge, one clock OFF | every output and the synchroniser low 0.5 ns after EN falls; `pd_n` not back before the next edge; the old bias_ok still high at START; START waits for it to fall and rise |
+| first enable | START ends on a bias_ok that rose after `pd_n` rose, and READY rises |
+| EN low just after a rising edge, one clock OFF | every output and the synchroniser low 0.5 ns after EN falls, `pd_n` low until the next edge, the old bias_ok still high at START, and START waiting for it to fall and rise |
 | EN low in the low phase, 5 us OFF | every output and the synchroniser low at once and three clocks later |
-| CLK stopped low, EN low | the same, also 2 us later; EN rising with CLK stopped does not raise `pd_n` |
+| CLK stopped low, EN low | the same and also 2 us later, and EN rising with CLK stopped leaves `pd_n` low |
 | CLK stopped high, EN low | the same |
 | every enable | the first rising CLK edge after EN rises reaches START with `pd_n` and `fast` high |
-| always | no `gclk` rising edge while EN is low, none without a CLK edge |
+| always | no `gclk` rising edge while EN is low or without a CLK edge |
 | RST_N low | every output and the synchroniser low |
 
 The old RTL fails it with 66 failures on the RTL and on its synthesised netlist.
+
+## Runs
+
+All figures below come from the schematic, with the bias as it stands at commit 21f9a94 (changes
+to the bias were being made at the same time and are not in these runs). The sequencer is the RTL
+of commit 823a60c, co-simulated, and the cell deck uses the netlist of commit 87e6380. CPU seconds
+are user plus system time of one ngspice run on one thread, on a machine shared with other runs.
+
+### Power-down bench
+
+`signoff sim signoff/caldac.toml pdown --corner tt --out build/pdown-tt` (tt, 85 C, CLK running):
+
+| figure | value |
+|---|---|
+| pd_analog_ua | 0.0165 |
+| pd_logic_ua | 0.6958 |
+| pd_ua | 0.7123 (at most 5) |
+| pd_converter_cpu_s, pd_logic_cpu_s | 210, 257 |
+
+In the converter deck `pd_n` fell 1.2 ns after EN (9.0013 us against 9.0001 us) and bias_ok
+46 ns after it. In the cell deck `pd_n` rose at 0.1634 us and fell at 0.7506 us, 0.5 ns after EN.
+The first run of the bench, before the clear buffer, stopped in the cell deck as described above.
+
+### Converter deck with CLK stopped
+
+A copy of the generated `pdown_converter.sp` of that run (tt, 85 C) with two changes: the CLK
+source got a pulse count of 56 (`pulse(0 {dvdd} 0 0.2n 0.2n {tclk/2-0.2n} {tclk} 56)`) and the
+LOAD source a count of 3, so the last rising CLK edge is at 8.952 us and CLK is low from 9.033 us
+on. EN falls at 9.000 us, in the last high phase, and no CLK edge follows it.
+
+| quantity | value |
+|---|---|
+| `pd_n` falls | 9.0013 us, 1.2 ns after EN |
+| bias_ok falls | 9.0461 us |
+| supply current 10 us after EN fell (16-clock window from 19.00 us) | 0.0170 uA (AVDD 0.0097, DVDD 0.0073) |
+| the same 20 us after EN fell | 0.0165 uA (AVDD 0.0092, DVDD 0.0073) |
+| AVDD current just before EN fell | 487.9 uA |
+| CPU seconds | 85 |
+
+With the old RTL `pd_n` stays high in this case (553 uA at ff_hot in the review's run). The
+converter now reaches the same current as with CLK running.
+
+### Top deck with EN dropped twice
+
+A copy of the generated top deck at tt (27 C) with these changes: CODE held at 0 (the `vhigh` and
+`vlow` sources and their resistors replaced by `rcode code_low 0 50` and `rc11 code_low code11 1m`),
+the run extended to 83.2 us, `pd_n`, bias_ok, `fast`, `cal0`, `cal16` and `trk0` saved, and the EN
+source replaced by
+
+```
+ven en_s 0 pwl(0 0 {ten} 0 {ten+0.2n} {dvdd}
++ {163*tclk+2n} {dvdd} {163*tclk+2.2n} 0 {164*tclk+2n} 0 {164*tclk+2.2n} {dvdd}
++ {321*tclk+2n} {dvdd} {321*tclk+2.2n} 0 {358*tclk+2n} 0 {358*tclk+2.2n} {dvdd})
+```
+
+so EN falls 2 ns after a rising CLK edge at 26.53 us for one clock and at 52.25 us for 37 clocks
+(6.02 us). The waveform is read at its 20 ns print step, and START's end is taken as the first
+rise of `cal0` less the 12 clocks of PRESET, because START and PRESET drive the same outputs.
+
+| enable | EN rises | `pd_n` rises | bias_ok falls | bias_ok rises | START ends | READY |
+|---|---|---|---|---|---|---|
+| first | 1.01 | 1.15 | | 4.69 | 5.041 | 23.61 |
+| after one clock OFF | 26.69 | 26.85 | 26.61 | 30.39 | 30.757 | 49.31 |
+| after 6.02 us OFF | 58.27 | 58.43 | 52.33 | 61.97 | 62.337 | 80.89 |
+
+Times are in microseconds. At each EN fall `pd_n` and READY fell within the same 20 ns step, and
+bias_ok fell 80 ns later, while EN was still low even in the one-clock OFF. Each START ended 2.16
+to 2.25 clocks after bias_ok rose, as in the first enable, and READY came 22.60 to 22.62 us after
+EN every time.
+
+| enable | code-0 level, READY + 1 to 2 us | against the first | READY + 0.5 to 1.5 us | against the first |
+|---|---|---|---|---|
+| first | 0.477966 V | | 0.477840 V | |
+| after one clock OFF | 0.477959 V | -0.015 LSB | 0.477824 V | -0.031 LSB |
+| after 6.02 us OFF | 0.477959 V | -0.014 LSB | 0.477827 V | -0.026 LSB |
+
+The code-0 level after each re-enable matches the first to within 0.03 LSB, and OUT follows the
+same path after each READY within 0.3 mV. The windows end before the next EN fall. The run took
+1555 CPU seconds.
+
+Because the landed bias drops bias_ok within 80 ns, this run did not meet a bias_ok still high at
+START. The enable testbench covers that case with its 600 ns fall.
