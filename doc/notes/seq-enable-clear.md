@@ -162,9 +162,9 @@ EN every time.
 | after one clock OFF | 0.477959 V | -0.015 LSB | 0.477824 V | -0.031 LSB |
 | after 6.02 us OFF | 0.477959 V | -0.014 LSB | 0.477827 V | -0.026 LSB |
 
-The code-0 level after each re-enable matches the first to within 0.03 LSB, and OUT follows the
-same path after each READY within 0.3 mV. The windows end before the next EN fall. The run took
-1555 CPU seconds.
+The code-0 level after each re-enable matches the first to within 0.03 LSB. From READY to 2.3 us
+after it, OUT after each re-enable stays within 0.085 mV (0.17 LSB) of its path after the first
+READY. The windows end before the next EN fall. The run took 1555 CPU seconds.
 
 Because the landed bias drops bias_ok within 80 ns, this run did not meet a bias_ok still high at
 START. The enable testbench covers that case with its 600 ns fall.
