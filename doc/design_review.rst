@@ -167,7 +167,7 @@ much it matters, what the design does about it and the run that exercises it.
      - blocks power_down
      - EN low clears every flip-flop of the sequencer asynchronously, so ``pd_n`` falls without
        a clock edge. The release stays synchronous, and the first rising edge after EN rises
-       takes OFF to START.
+       takes OFF to START. The cell netlist buffers the clear as it buffers the gated clock.
      - ``tb/seq_enable_tb.sv`` (EN low with CLK running, stopped low and stopped high); one
        run of the power-down converter deck with CLK stopped (doc/notes/seq-enable-clear.md)
    * - C12
