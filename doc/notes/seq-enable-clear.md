@@ -5,7 +5,7 @@ is RST_N and EN: state, phase, slot, LFSR, pass direction, both code registers, 
 synchroniser and every output register. `pd_n`, READY, `fast`, `preset`, `wide`, `lsb_on` and every
 cell control therefore fall as soon as EN falls, whether CLK runs or not. The release is not
 synchronised inside the block, because EN is specified synchronous to CLK. EN rises just after a
-rising edge, the clear is released about half a period before the next one, and that edge takes
+rising edge, so the clear is released nearly a period before the next one, and that edge takes
 OFF to START as before. No clock was added between EN and `pd_n`.
 
 Every enable waits for a fresh bias_ok. START ends only once the synchronised bias_ok has read low
