@@ -58,6 +58,7 @@ xfirstoff first on AVDD AVDD sg13_hv_pmos w=2u l=0.5u  ; second stage off in pow
 * SECOND STAGE
 xdrive DRIVE first AVDD AVDD sg13_hv_pmos w=14.4u l=1u  ; 18 uA, 3.6 times the load for no systematic offset
 xsink DRIVE nbias VSS VSS sg13_hv_nmos w=28.8u l=8u ng=4  ; 18 uA, keeps the total at 40 uA with the cascode bias
+xdriveoff DRIVE on AVDD AVDD sg13_hv_pmos w=1u l=0.45u  ; ties CALG and every hold node, closed in OFF, to AVDD in power-down
 
 * COMPENSATION
 xrz DRIVE zero VSS rppd w=1u l=20u b=0  ; 5 kOhm nulling resistor

@@ -158,7 +158,9 @@ module caldac_seq #(
 
     // OUTPUT DECODE
     // Outputs are decoded from the next state and registered, so every analog
-    // control changes on a clock edge or falls with the clear, without glitches.
+    // control changes on a clock edge or takes its OFF value with the clear,
+    // without glitches. Every trk is high in OFF, so each hold node sits on CALG,
+    // which the OTA ties to AVDD in power-down, and no held gate floats.
     logic [14:0]      msb_next;
     logic [7:0]       lsb_next;
     logic [11:0]      code_applied, applied_next;
@@ -223,7 +225,8 @@ module caldac_seq #(
                 trk_d = '1;
             else if (tracking)
                 trk_d[slot_next] = 1'b1;
-        end
+        end else
+            trk_d = '1;
     end
 
     always_ff @(posedge gclk or negedge clear_n)
@@ -232,7 +235,7 @@ module caldac_seq #(
             cell_on  <= '0;
             cell_cal <= '0;
             cell_div <= '0;
-            cell_trk <= '0;
+            cell_trk <= '1;
             lsb_on   <= '0;
             pd_n     <= 1'b0;
             fast     <= 1'b0;

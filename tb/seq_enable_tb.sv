@@ -91,7 +91,7 @@ module seq_enable_tb;
         if (fast !== 1'b0)                 fail({where, ": fast not low"});
         if (preset !== 1'b0)               fail({where, ": preset not low"});
         if (wide !== 1'b0)                 fail({where, ": wide not low"});
-        if (cell_trk !== '0)               fail({where, ": a trk not low"});
+        if (cell_trk !== '1)               fail({where, ": a trk not high"});
         if (cell_on !== '0 || cell_cal !== '0 || cell_div !== '0 || lsb_on !== '0)
             fail({where, ": a cell control not low"});
         if (dut.bias_ok_sync !== 2'b00)    fail({where, ": bias_ok synchroniser not cleared"});

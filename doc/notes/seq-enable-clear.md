@@ -8,6 +8,12 @@ synchronised inside the block, because EN is specified synchronous to CLK. EN ri
 rising edge, so the clear is released nearly a period before the next one, and that edge takes
 OFF to START as before. No clock was added between EN and `pd_n`.
 
+Every trk is the exception. It is high in OFF and from reset, so each hold switch is closed in
+power-down and every hold node sits on CALG, which the OTA ties to AVDD while `pd_n` is low. No
+held gate then floats in power-down, and the trims are off. START and PRESET keep every trk
+high, so nothing switches on the cells' hold side at enable, and the follower moves the hold
+nodes from AVDD to VTRIM0 during START and PRESET.
+
 Every enable waits for a fresh bias_ok. START ends only once the synchronised bias_ok has read low
 and then high:
 
