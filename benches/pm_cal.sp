@@ -130,9 +130,9 @@ xblock AVDD DVDD 0 pd_n preset wide IB_OTA CAL VCMC VTRIM0 CALG caldac_calota
 .endif
 
 * OPTIONS
-* Newton from the nodesets below takes up to about 200 iterations, and KLU solves it in a quarter
-* of the time of the default solver.
-.options itl1=500 klu
+* Newton from the nodesets below takes about 360 iterations at tt. KLU would take a quarter of the
+* time, but it finds the matrix singular at an off switch at ss_cold_high and 3.6 V.
+.options itl1=1000
 
 * NODESETS
 * Written by benches/gen_pm_cal_nodesets.py from the block netlists. The control block
