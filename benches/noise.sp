@@ -24,26 +24,28 @@ xota AVDD DVDD 0 pd_n preset wide IB_OTA CAL VCMC VTRIM0 CALG caldac_calota
 xiv AVDD DVDD 0 pd_n IB_IV VCM S OUT caldac_iv
 
 * HELD GATES
-* With trk low the held gates have no DC path, so each is tied to CALG through 1 TOhm for the
-* operating point. The parked OTA sets them near VTRIM0, and the tie's corner (0.16 Hz with
-* 1 pF) keeps its noise and CALG's out of the band. rshunt would pull them to VSS instead.
-rtie0 xarray.xcell0.held CALG 1T
-rtie1 xarray.xcell1.held CALG 1T
-rtie2 xarray.xcell2.held CALG 1T
-rtie3 xarray.xcell3.held CALG 1T
-rtie4 xarray.xcell4.held CALG 1T
-rtie5 xarray.xcell5.held CALG 1T
-rtie6 xarray.xcell6.held CALG 1T
-rtie7 xarray.xcell7.held CALG 1T
-rtie8 xarray.xcell8.held CALG 1T
-rtie9 xarray.xcell9.held CALG 1T
-rtie10 xarray.xcell10.held CALG 1T
-rtie11 xarray.xcell11.held CALG 1T
-rtie12 xarray.xcell12.held CALG 1T
-rtie13 xarray.xcell13.held CALG 1T
-rtie14 xarray.xcell14.held CALG 1T
-rtie15 xarray.xcell15.held CALG 1T
-rtie16 xarray.xcell16.held CALG 1T
+* With trk low the held gates have no DC path, so each is tied to CALG. The parked OTA sets them
+* near VTRIM0. In DC the tie is 1 GOhm, because at ff_hot the hold switches leak more than a
+* 1 TOhm tie can carry, and gmin stepping stalled near 2 pS with one. In AC and noise the tie is
+* 1 TOhm without noise (corner 0.16 Hz with 1 pF), so neither CALG's noise nor its own reaches the
+* band. The post script adds the noise sampled at the hold.
+rtie0 xarray.xcell0.held CALG 1g ac=1t noisy=0
+rtie1 xarray.xcell1.held CALG 1g ac=1t noisy=0
+rtie2 xarray.xcell2.held CALG 1g ac=1t noisy=0
+rtie3 xarray.xcell3.held CALG 1g ac=1t noisy=0
+rtie4 xarray.xcell4.held CALG 1g ac=1t noisy=0
+rtie5 xarray.xcell5.held CALG 1g ac=1t noisy=0
+rtie6 xarray.xcell6.held CALG 1g ac=1t noisy=0
+rtie7 xarray.xcell7.held CALG 1g ac=1t noisy=0
+rtie8 xarray.xcell8.held CALG 1g ac=1t noisy=0
+rtie9 xarray.xcell9.held CALG 1g ac=1t noisy=0
+rtie10 xarray.xcell10.held CALG 1g ac=1t noisy=0
+rtie11 xarray.xcell11.held CALG 1g ac=1t noisy=0
+rtie12 xarray.xcell12.held CALG 1g ac=1t noisy=0
+rtie13 xarray.xcell13.held CALG 1g ac=1t noisy=0
+rtie14 xarray.xcell14.held CALG 1g ac=1t noisy=0
+rtie15 xarray.xcell15.held CALG 1g ac=1t noisy=0
+rtie16 xarray.xcell16.held CALG 1g ac=1t noisy=0
 
 * NOISE PROBES
 * iprobe_s gives the transimpedance from S to OUT, and iprobe_cal refers the noise across R_cal to
@@ -133,6 +135,10 @@ rd7 low_s d7 2k
 * The OTA with its pair active has no DC operating point in this deck (gmin, source stepping and
 * the transient operating point all fail), so every run uses the parked state of a measure phase.
 .control
+* A failed operating point would become a transient one and give the noise of whatever state it
+* ends in, so the transient fallback is off.
+optran 1 1 1 0 1u 0
+
 * OUTPUT NOISE
 * The last argument makes ngspice list every device's share of the total.
 noise v(OUT) iprobe_s dec 20 20 20k 1
