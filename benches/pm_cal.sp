@@ -130,9 +130,10 @@ xblock AVDD DVDD 0 pd_n preset wide IB_OTA CAL VCMC VTRIM0 CALG caldac_calota
 .endif
 
 * OPTIONS
-* Newton from the nodesets below takes about 360 iterations at tt. KLU would take a quarter of the
-* time, but it finds the matrix singular at an off switch at ss_cold_high and 3.6 V.
-.options itl1=1000
+* Newton from the nodesets below takes 100 to 400 iterations. KLU takes a quarter of the time of
+* the default solver, but at ss_cold_high it finds the burst mode's matrix singular at an off
+* switch, where the default solver converges. The control block falls back to it then.
+.options itl1=1000 klu
 
 * NODESETS
 * Written by benches/gen_pm_cal_nodesets.py from the block netlists. The control block
@@ -360,6 +361,7 @@ setplot const
 let dvdd_v = @vhigh[dc]
 let pm_worst = 360
 let found = 1
+set solver = klu
 foreach mode burst rotate preset
   let wide = dvdd_v
   let slot = dvdd_v
@@ -392,6 +394,14 @@ foreach mode burst rotate preset
   set before = $curplot
   ac dec 20 10 1g
   strcmp failed $curplot $before
+  strcmp onklu $solver klu
+  if ($failed = 0) & ($onklu = 0)
+    echo no operating point with KLU in $mode mode, so the default solver takes over
+    option sparse
+    set solver = sparse
+    ac dec 20 10 1g
+    strcmp failed $curplot $before
+  end
   if $failed = 0
     echo no operating point in $mode mode
     let found = 0
