@@ -130,10 +130,11 @@ xblock AVDD DVDD 0 pd_n preset wide IB_OTA CAL VCMC VTRIM0 CALG caldac_calota
 .endif
 
 * OPTIONS
-* Newton from the nodesets below takes 100 to 400 iterations. KLU takes a quarter of the time of
-* the default solver, but at ss_cold_high it finds the burst mode's matrix singular at an off
-* switch, where the default solver converges. The control block falls back to it then.
-.options itl1=1000 klu
+* Newton from the nodesets below takes about 360 iterations at tt, so the default limit of 100 is
+* raised. KLU would take a quarter of the time, but at ss_cold_high it finds the burst mode's
+* matrix singular at an internal node of the off switch xswfollow, where the default solver
+* converges.
+.options itl1=1000
 
 * NODESETS
 * Written by benches/gen_pm_cal_nodesets.py from the block netlists. The control block
@@ -361,7 +362,6 @@ setplot const
 let dvdd_v = @vhigh[dc]
 let pm_worst = 360
 let found = 1
-set solver = klu
 foreach mode burst rotate preset
   let wide = dvdd_v
   let slot = dvdd_v
@@ -394,14 +394,6 @@ foreach mode burst rotate preset
   set before = $curplot
   ac dec 20 10 1g
   strcmp failed $curplot $before
-  strcmp onklu $solver klu
-  if ($failed = 0) & ($onklu = 0)
-    echo no operating point with KLU in $mode mode, so the default solver takes over
-    option sparse
-    set solver = sparse
-    ac dec 20 10 1g
-    strcmp failed $curplot $before
-  end
   if $failed = 0
     echo no operating point in $mode mode
     let found = 0
