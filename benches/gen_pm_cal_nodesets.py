@@ -6,15 +6,16 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "pm_cal.sp"
 BLOCKS = ["caldac_bias", "caldac_array", "caldac_calota", "caldac_div", "caldac_iv"]
 
-# Nets that the mode switches, and nets with no DC path (held gates, DUMP stacks, the start-up
-# kick and the OTA's parked Miller plate), get no nodeset.
+# Nets that the mode switches, and nets with no DC path (held gates, DUMP stacks and the start-up
+# kick), get no nodeset. The OTA's narrow Miller plate floats in the burst mode but keeps the
+# nodeset, because without a start there KLU finds its switch's matrix singular at ss_cold_high.
 SWITCHED_TOP = re.compile(r"^(0|avdd|dvdd|vss|high|low|ret|slot|presetsrc|widesrc|preset|wide"
                           r"|on0|on16|cal0|cal16|trk([1-9]|1[0-6]))$")
 SWITCHED_INNER = re.compile(
     r"\.(held|dump1|dump2|trk_h|trk_n|xshtrk\.inb)$"
     r"|^xbias\.kick$"
     r"|^xarray\.xcell(0|16)\.(on_h|on_n|cal_h|cal_n|xshon\.inb|xshcal\.inb)$"
-    r"|^xota\.(pre|pre_n|xshpre\.inb|wide_h|wide_n|xshwide\.inb|narrow|tailcal|sourcecal"
+    r"|^xota\.(pre|pre_n|xshpre\.inb|wide_h|wide_n|xshwide\.inb|tailcal|sourcecal"
     r"|casp|casn|mirror|tailpre|sourcepre)$")
 
 SECTION = ("* NODESETS\n", "* END OF NODESETS\n")

@@ -130,11 +130,9 @@ xblock AVDD DVDD 0 pd_n preset wide IB_OTA CAL VCMC VTRIM0 CALG caldac_calota
 .endif
 
 * OPTIONS
-* Newton from the nodesets below takes about 360 iterations at tt, so the default limit of 100 is
-* raised. KLU would take a quarter of the time, but at ss_cold_high it finds the burst mode's
-* matrix singular at an internal node of the off switch xswfollow, where the default solver
-* converges.
-.options itl1=1000
+* Newton from the nodesets below takes 100 to 400 iterations, so the default limit of 100 is
+* raised. KLU takes a quarter of the time of the default solver here.
+.options itl1=1000 klu
 
 * NODESETS
 * Written by benches/gen_pm_cal_nodesets.py from the block netlists. The control block
@@ -165,7 +163,7 @@ xblock AVDD DVDD 0 pd_n preset wide IB_OTA CAL VCMC VTRIM0 CALG caldac_calota
 + ns269=0 ns270=0 ns271=0 ns272=0 ns273=0 ns274=0 ns275=0 ns276=0 ns277=0 ns278=0 ns279=0
 + ns280=0 ns281=0 ns282=0 ns283=0 ns284=0 ns285=0 ns286=0 ns287=0 ns288=0 ns289=0 ns290=0
 + ns291=0 ns292=0 ns293=0 ns294=0 ns295=0 ns296=0 ns297=0 ns298=0 ns299=0 ns300=0 ns301=0
-+ ns302=0 ns303=0 ns304=0 ns305=0 ns306=0 ns307=0 ns308=0
++ ns302=0 ns303=0 ns304=0 ns305=0 ns306=0 ns307=0 ns308=0 ns309=0
 .if (ns_on == 1)
 .nodeset v(bias_ok)={ns1} v(cal)={ns2} v(cal1)={ns3} v(cal10)={ns4} v(cal11)={ns5}
 + v(cal12)={ns6} v(cal13)={ns7} v(cal14)={ns8} v(cal15)={ns9} v(cal2)={ns10} v(cal3)={ns11}
@@ -261,8 +259,8 @@ xblock AVDD DVDD 0 pd_n preset wide IB_OTA CAL VCMC VTRIM0 CALG caldac_calota
 + v(xiv.xcore.nbias)={ns293} v(xiv.xcore.nmid)={ns294} v(xiv.xcore.off)={ns295}
 + v(xiv.xcore.on)={ns296} v(xiv.xcore.pab)={ns297} v(xiv.xcore.pmid)={ns298}
 + v(xiv.xcore.tail)={ns299} v(xiv.xcore.xshift.inb)={ns300} v(xota.casmid)={ns301}
-+ v(xota.first)={ns302} v(xota.nbias)={ns303} v(xota.off)={ns304} v(xota.on)={ns305}
-+ v(xota.vcas)={ns306} v(xota.xshpd.inb)={ns307} v(xota.zero)={ns308}
++ v(xota.first)={ns302} v(xota.narrow)={ns303} v(xota.nbias)={ns304} v(xota.off)={ns305}
++ v(xota.on)={ns306} v(xota.vcas)={ns307} v(xota.xshpd.inb)={ns308} v(xota.zero)={ns309}
 .endif
 * END OF NODESETS
 
@@ -348,7 +346,8 @@ let index = 0
 + xdiv.xsh4.inb xdiv.xsh5.inb xdiv.xsh6.inb xdiv.xsh7.inb xiv.xcore.ccn xiv.xcore.ccp
 + xiv.xcore.gn xiv.xcore.gp xiv.xcore.mirror xiv.xcore.nab xiv.xcore.nbias xiv.xcore.nmid
 + xiv.xcore.off xiv.xcore.on xiv.xcore.pab xiv.xcore.pmid xiv.xcore.tail xiv.xcore.xshift.inb
-+ xota.casmid xota.first xota.nbias xota.off xota.on xota.vcas xota.xshpd.inb xota.zero
++ xota.casmid xota.first xota.narrow xota.nbias xota.off xota.on xota.vcas xota.xshpd.inb
++ xota.zero
   * END OF NODESET NETS
   let index = index + 1
   let value = v($net)
