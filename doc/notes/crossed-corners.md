@@ -18,24 +18,29 @@ its own in this set.
 
 ## Results
 
-Schematic, one `signoff sim` run each of commit e76359d's circuits.
+Schematic, one `signoff sim` run each. startup, pm_iv and droop are runs of commit e76359d's
+circuits. pm_cal is the deck of commit e8bec30 (doc/notes/pm-operating-point.md) on the same
+circuits.
 
 | corner | bias_start (us) | bias_ok, last line (us after enable) | pm_iv (deg) | pm_cal (deg) | droop (%) |
 |---|---|---|---|---|---|
-| ss_cold_high | 1.89 | 4.03, 4.14 | 71.6 | no figure | not run |
+| ss_cold_high | 1.89 | 4.03, 4.14 | 71.6 | 61.4 | not run |
 | ff_hot_low | 1.83 | 3.08, 3.03 | 59.2 | 61.2 | 0.00112 |
 | ff_passives_wcs | 1.86 | 4.10, 3.34 | 70.5 | 60.5 | not run |
 | ss_passives_bcs | 1.70 | 3.02, 3.21 | 60.7 | 60.5 | not run |
 
-Every figure that printed meets its row. pm_cal's worst mode was the PRESET follower at each
-corner where it ran (60.5 to 61.2 deg), with the rotation crossover between 0.40 and 0.52 MHz.
-Droop was run only at ff_hot_low, the hot corner where leakage is largest, and the other three
-droop runs were stopped to share the cores.
+Every figure meets its row. pm_cal's worst mode is the PRESET follower at each corner, and its
+margins per mode are in pm-operating-point.md. Droop was run only at ff_hot_low, the hot corner
+where leakage is largest, and the other three droop runs were stopped to share the cores.
 
-## Failure
+## pm_cal at ss_cold_high
 
-pm_cal at ss_cold_high printed no figure. Its operating point failed Newton, gmin and source
-stepping, as the deck's does at every corner, and the transient operating point then stopped
-with timestep too small after 12 CPU minutes. The circuit was not shown to fail there, but the
-row has no figure at this crossing, so the case is listed in `signoff/pending` until the deck
-finds its operating point there.
+The landed pm_cal printed no figure at ss_cold_high. Its operating point failed Newton, gmin and
+source stepping, as the deck's did at every corner, and the transient operating point then stopped
+with timestep too small after 12 CPU minutes. The fault was in how the deck sought the operating
+point, not in the circuit. Gmin stepping follows a branch on which the conductance to ground pulls
+CALG low and the cell current drags CAL and VCMC above the OTA's input range, and that branch ends
+short of the solution. The deck now solves the PRESET state by gmin stepping and starts every
+mode's Newton iteration from it, and the corner gives 61.4 deg (burst 70.6, rotation 85.3, preset
+61.4) in 65 CPU seconds. We did not look further into why the transient stopped, because the deck
+no longer uses it.

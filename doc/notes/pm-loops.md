@@ -33,12 +33,14 @@ Eight M roles are on S (code 2047) and the feeder is on DIV.
 | preset | high | high | the spare, cells 0 to 7 on S | every trk |
 
 Outside the PRESET state the held gates of cells 1 to 16 would float, so the bench ties each to
-VTRIM0 through 1 MOhm. These keepers are opened in the preset mode, where the closed hold switches
-would put them on the follower's output.
+VTRIM0 through 1 GOhm. These keepers are opened in the preset mode, where the closed hold switches
+would put them on the follower's output. Every mode's operating point is found by Newton from the
+PRESET operating point (doc/notes/pm-operating-point.md).
 
 ## Results
 
-Schematic, `signoff sim signoff/caldac.toml pm_iv` and `pm_cal`, one run per corner.
+Schematic, `signoff sim signoff/caldac.toml pm_iv` and `pm_cal`, one run per corner. The pm_cal
+rows are runs of the deck of commit e8bec30.
 
 | corner | pm_4095_deg | pm_2047_deg | pm_0_deg | fc_2047_hz | loop_gain_2047_db |
 |---|---|---|---|---|---|
@@ -48,13 +50,13 @@ Schematic, `signoff sim signoff/caldac.toml pm_iv` and `pm_cal`, one run per cor
 
 | corner | pm_burst_deg | fc_burst_hz | pm_rotate_deg | fc_rotate_hz | pm_preset_deg | fc_preset_hz | loop_gain_burst_db |
 |---|---|---|---|---|---|---|---|
-| tt | 72.8 | 1.88e6 | 85.8 | 0.52e6 | 60.8 | 0.50e6 | 79.8 |
-| ss_cold | 68.4 | 2.16e6 | 84.7 | 0.60e6 | 63.0 | 0.43e6 | 82.8 |
-| ff_hot | 76.5 | 1.49e6 | 86.6 | 0.41e6 | 59.7 | 0.54e6 | 75.0 |
+| tt | 72.8 | 1.88e6 | 85.8 | 0.52e6 | 60.3 | 0.50e6 | 79.8 |
+| ss_cold | 68.4 | 2.16e6 | 84.7 | 0.60e6 | 62.2 | 0.44e6 | 82.8 |
+| ff_hot | 76.4 | 1.49e6 | 86.6 | 0.41e6 | 59.0 | 0.54e6 | 74.8 |
 
 The preset follower at ff_hot has the least margin of either loop. The burst margin at ss_cold is
 68 deg in the real loop. The earlier bench put it near 40 deg because its cell path had a
 pMOS-only hold switch. The array's transmission gate has a much lower on resistance at ss_cold.
 
-pm_iv takes 60 s of CPU at tt and pm_cal 109 s. pm_cal sweeps 20 points a decade to stay under
-two minutes, which moves its margins by less than 0.03 deg against 40 points.
+pm_iv takes 60 s of CPU at tt, and pm_cal 58 to 78 s (pm-operating-point.md). pm_cal sweeps 20
+points a decade, which moved its margins by less than 0.03 deg against 40 points.
