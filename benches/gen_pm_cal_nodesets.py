@@ -19,7 +19,7 @@ SWITCHED_INNER = re.compile(
     r"|casp|casn|mirror|tailpre|sourcepre)$")
 
 SECTION = ("* NODESETS\n", "* END OF NODESETS\n")
-CONTROL = ("  * NODESET NETS\n", "  * END OF NODESET NETS\n")
+CONTROL = ("* NODESET NETS\n", "* END OF NODESET NETS\n")
 
 
 def logical_lines(text):
@@ -100,7 +100,7 @@ def render(nets):
     section += ".if (ns_on == 1)\n"
     section += wrap(".nodeset", [f"v({net})={{ns{i}}}" for i, net in enumerate(nets, 1)])
     section += ".endif\n" + SECTION[1]
-    control = CONTROL[0] + wrap("  foreach net", nets) + CONTROL[1]
+    control = CONTROL[0] + wrap("foreach net", nets) + CONTROL[1]
     return section, control
 
 

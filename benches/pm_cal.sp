@@ -274,8 +274,8 @@ iprobe 0 CALG dc 0 ac 0
 * follows a branch on which the cell current drags CAL and VCMC above the OTA's input range. That
 * branch ends near 13 nS, far from the solution (doc/notes/pm-operating-point.md). The PRESET state
 * has no such branch and converges by gmin stepping, so its operating point starts Newton for
-* every mode, as the sequencer enters the burst from PRESET. Only nets that no mode switches are
-* set. The transient operating point is switched off, so a mode that does not converge prints no
+* every mode, as the sequencer enters the burst from PRESET. Nets that a mode switches get no
+* nodeset. The transient operating point is switched off, so a mode that does not converge prints no
 * figure.
 optran 1 1 1 0 1u 0
 let dvdd_v = @vhigh[dc]
@@ -293,8 +293,8 @@ if $failed = 0
   quit
 end
 let index = 0
-  * NODESET NETS
-  foreach net bias_ok cal cal1 cal10 cal11 cal12 cal13 cal14 cal15 cal2 cal3 cal4 cal5 cal6 cal7
+* NODESET NETS
+foreach net bias_ok cal cal1 cal10 cal11 cal12 cal13 cal14 cal15 cal2 cal3 cal4 cal5 cal6 cal7
 + cal8 cal9 calg d0 d1 d2 d3 d4 d5 d6 d7 div div15 div16 drive fast ib_iv ib_ota on1 on10 on11
 + on12 on13 on14 on15 on2 on3 on4 on5 on6 on7 on8 on9 out pd_n s trk0 vbc vbp vcm vcmc vdivg
 + vtrim0 xarray.div15_h xarray.div15_n xarray.div16_h xarray.div16_n xarray.xcell0.drain
@@ -348,7 +348,7 @@ let index = 0
 + xiv.xcore.off xiv.xcore.on xiv.xcore.pab xiv.xcore.pmid xiv.xcore.tail xiv.xcore.xshift.inb
 + xota.casmid xota.first xota.narrow xota.nbias xota.off xota.on xota.vcas xota.xshpd.inb
 + xota.zero
-  * END OF NODESET NETS
+* END OF NODESET NETS
   let index = index + 1
   let value = v($net)
   alterparam ns$&index = $&value
