@@ -58,5 +58,6 @@ The preset follower at ff_hot has the least margin of either loop. The burst mar
 68 deg in the real loop. The earlier bench put it near 40 deg because its cell path had a
 pMOS-only hold switch. The array's transmission gate has a much lower on resistance at ss_cold.
 
-pm_iv takes 60 s of CPU at tt, and pm_cal 58 to 78 s (pm-operating-point.md). pm_cal sweeps 20
+pm_iv takes 60 s of CPU at tt, and pm_cal 58 to 85 s with the machine's load
+(pm-operating-point.md). pm_cal sweeps 20
 points a decade, which moved its margins by less than 0.03 deg against 40 points.

@@ -115,7 +115,8 @@ machine with other runs, so its wall time of 281 s stands in for CPU.
 Run I of the landed deck gave pm_deg 62.2 at ss_cold and 59.0 at ff_hot, and took 257 and 210 s.
 The new runs shared the machine with up to six other ngspice runs, and the same tt deck took
 58 CPU s in a quieter moment (commit 753a11e, which lacks only the nodeset on the narrow plate
-and has itl1 at 500). pm_cal is now within its 120 s budget at every corner.
+and has itl1 at 500). Commit 08cc791, which changes only the layout of the control block, gave
+the same figures at tt in 85 CPU s. pm_cal is now within its 120 s budget at every corner.
 
 ## Tolerances
 
