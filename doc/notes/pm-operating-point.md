@@ -31,8 +31,10 @@ We looked at the burst mode at tt in scratch copies of the generated deck (schem
   stage has no gain there, and the offset that the node conductances put on `first` holds DRIVE
   low. The branch ends near 13 nS, far from the solution, and the next step fails.
 - Newton from nodesets on every net of the 20 nS solution did not converge without the added
-  conductance, so we found no such DC state of the circuit itself. A transient from a cell far
-  above IREF has not been run.
+  conductance. A transient in the burst mode (scratch copy at tt, 2 mA pulled from CALG for 2 us)
+  took CAL to 2.84 V and VCMC to 2.81 V, the same region, and the loop came back by itself, with
+  CALG within 1 mV of its level 3.4 us after the release. So the branch is no DC state of the
+  circuit.
 - Source stepping fails as well, where the bias start-up turns the core on.
 - The PRESET state has no such branch (the pair is off and the follower drives CALG) and converges
   by gmin stepping at every corner we ran, with and without rshunt.
@@ -168,6 +170,7 @@ of cell 0's own tie, and the total hardly moved.
   list is written from the schematic's net names. Once the array is extracted the keepers must move
   to the extracted names and the generator must read the extracted netlist.
 - The VCMC follower sinks only 2.5 uA, so a cell more than that above IREF lifts VCMC and CAL
-  towards the OTA pair's triode region. PRESET sets every held gate to VTRIM0 first, so in
-  operation a cell enters CAL within its mismatch. No bench starts a slot from a held gate far
-  below VTRIM0.
+  towards the OTA pair's triode region, and the loop then needs about 3.4 us to come back (the
+  transient above), several burst slots. PRESET sets every held gate to VTRIM0 first, so in
+  operation a cell enters CAL within its mismatch. No bench of the converter starts a slot from a
+  held gate far below VTRIM0.
