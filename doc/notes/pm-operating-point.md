@@ -154,9 +154,11 @@ Schematic, `signoff sim` of the noise deck of commit ebdad24, against run I of t
 | corner | noise_uvrms, landed | noise_uvrms, new | cal_density_pa, new | CPU s, landed | CPU s, new |
 |---|---|---|---|---|---|
 | tt | 529.6 | 529.3 | 3.96 | 68 | 57 |
+| ss_cold | 510.1 | 510.0 | 3.53 | 484 | 537 |
 | ff_hot | 557.3 (transient operating point) | 547.7 | 4.45 | 235 | 46 |
 
-ss_cold was not rerun. The CAL density at tt fell from 4.45 to 3.96 pA/rtHz, which was the noise
+At ss_cold each of the three `.noise` runs reaches its operating point by gmin stepping, which is
+where that corner's time goes. The CAL density at tt fell from 4.45 to 3.96 pA/rtHz, which was the noise
 of cell 0's own tie, and the total hardly moved.
 
 ## Other points
