@@ -16,6 +16,9 @@ xlatchb nb nt DVDD DVDD sg13_lv_pmos w=0.3u l=0.5u   ; weak cross-coupled load
 xlatch nt nb DVDD DVDD sg13_lv_pmos w=0.3u l=0.5u    ; weak cross-coupled load
 xbufp out nb DVDD DVDD sg13_lv_pmos w=1u l=0.13u     ; output buffer
 xbufn out nb VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; output buffer
+* Sets the latch whenever in is low, so out reads low while AVDD is absent and the two pull-downs
+* are off. hv, because its gate swings to AVDD.
+xclear nb in DVDD DVDD sg13_hv_pmos w=0.5u l=0.45u   ; minimum, only fights the off pull-down
 .ends caldac_bias_down
 
 .subckt caldac_bias AVDD DVDD VSS pd_n fast bias_ok VBP VBC VCM VCMC VTRIM0 VDIVG IREF IOFF IB_OTA IB_IV
