@@ -51,19 +51,34 @@ xampa amp_mirror core_a amp_tail AVDD sg13_hv_pmos w=8u l=2u      ; large for lo
 xampb amp_out core_b amp_tail AVDD sg13_hv_pmos w=8u l=2u         ; large for low offset
 xampma amp_mirror amp_mirror VSS VSS sg13_hv_nmos w=2u l=4u       ; load, half of xgain
 xampmb amp_out amp_mirror VSS VSS sg13_hv_nmos w=2u l=4u          ; load, half of xgain
-xampc amp_out VSS cap_cmim w=37u l=37u                            ; 2 pF dominant pole
+xampz amp_out amp_z VSS rppd w=0.5u l=77u b=0                    ; 40 kOhm, zero near the crossover damps the start-up ringing
+xampc amp_z VSS cap_cmim w=37u l=37u                              ; 2 pF dominant pole
 xgain pgate amp_out VSS VSS sg13_hv_nmos w=4u l=4u                ; twice the load at twice the current, so no offset
 xgaind pgate pgate AVDD AVDD sg13_hv_pmos w=4u l=4u               ; unit mirror input
 
 * START-UP
-* sense goes high once the core current passes about a sixth of I_B. The resistor makes the
-* threshold absolute and holds sense low while the core is dead, when the mirrors only leak.
-* Until then the kick lifts the amplifier output, which leaves the amplifier in control when it
-* lets go.
+* The kick runs until two detectors agree. sense sees a mirror copy against a resistor, so it is
+* low while the core is dead. ptat compares the drop across R1 with the built-in offset of a 2:1
+* pMOS pair (about 25 mV at 27 C, against 54 mV in the true state), so it stays low in the state
+* near 39% of I_B, in which the mirrors run but R1 carries almost nothing. The kick lifts the
+* amplifier output, which leaves the amplifier in control when it lets go.
 xsensep sense pgate AVDD AVDD sg13_hv_pmos w=4u l=4u       ; unit mirror
 xsenser sense VSS VSS rhigh w=0.5u l=1100u b=0             ; 3 MOhm, high-ohmic poly for area
 xsenseoff sense off_h VSS VSS sg13_hv_nmos w=0.5u l=0.5u   ; clears sense in power-down
-xkick kick sense AVDD AVDD sg13_hv_pmos w=0.5u l=10u       ; long, about 5 uA
+xptt ptat_tail pgate AVDD AVDD sg13_hv_pmos w=2u l=4u      ; half mirror, 1.25 uA tail
+xpta1 ptat_ref core_b ptat_tail AVDD sg13_hv_pmos w=8u l=1u ; two units on core_b set the offset
+xpta2 ptat_ref core_b ptat_tail AVDD sg13_hv_pmos w=8u l=1u ; two units on core_b set the offset
+xptb ptat_cmp core_e ptat_tail AVDD sg13_hv_pmos w=8u l=1u ; one unit on core_e
+xptma ptat_ref ptat_ref VSS VSS sg13_hv_nmos w=2u l=4u     ; mirror load, long for matching
+xptmb ptat_cmp ptat_ref VSS VSS sg13_hv_nmos w=2u l=4u     ; mirror load, long for matching
+xptoff ptat_cmp off_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u  ; minimum, only pulls a gate node
+xptn ptat_n ptat_cmp VSS VSS sg13_hv_nmos w=1u l=1u        ; gain stage, rail-to-rail output
+xptp ptat_n pgate AVDD AVDD sg13_hv_pmos w=1u l=4u         ; quarter mirror load
+xptnoff ptat_n on_h AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u  ; minimum, holds the kick request in power-down
+xptip ptat ptat_n AVDD AVDD sg13_hv_pmos w=0.5u l=1u       ; inverter
+xptin ptat ptat_n VSS VSS sg13_hv_nmos w=0.5u l=1u         ; inverter
+xkick kick sense AVDD AVDD sg13_hv_pmos w=0.5u l=10u       ; long, about 5 uA, while the core is dead
+xkickp kick ptat AVDD AVDD sg13_hv_pmos w=0.5u l=30u       ; about 1.5 uA until R1 carries current, more than the amplifier sinks there
 xkickoff amp_out off_h kick AVDD sg13_hv_pmos w=0.5u l=1u  ; no kick in power-down
 
 * NMOS REFERENCE
@@ -196,19 +211,34 @@ xosm ioff_x ioff_gate ioff_s VSS sg13_hv_nmos w=160u l=10u ; 1600 um2, V_DSAT un
 xosr ioff_s VSS VSS rppd w=8u l=62u b=0                    ; 2 kOhm, 0.2 V, same squares as xofdr
 
 * READY
-* bias_ok follows sense after an RC delay that covers the slowest line. The RC hangs on a buffer,
-* because its charging current on sense itself would hold the comparator at its trip point.
-* supply turns on once AVDD - 1.95 V exceeds a pMOS threshold, near 2.7 V, so bias_ok stays low
-* through a supply ramp.
+* run needs the core (sense and ptat) and the supply. supply turns on once AVDD - 1.95 V exceeds a
+* pMOS threshold, near 2.7 V. steady falls while AVDD rises faster than about 0.2 V/us, because
+* avdd_lag then trails AVDD by more than a pMOS threshold, so bias_ok waits for the end of a ramp.
+* The ramp detector's load is a resistor, not a sink on ngate, because its edge kicked every
+* line through the sink's gate.
 xsupp supply div_top AVDD AVDD sg13_hv_pmos w=8u l=2u      ; wide, trips close to its threshold
 xsupn supply ngate VSS VSS sg13_hv_nmos w=0.5u l=4u        ; 0.625 uA
-xrunip sense_n sense AVDD AVDD sg13_hv_pmos w=0.5u l=1u    ; NAND of sense and supply
-xrunip2 sense_n supply AVDD AVDD sg13_hv_pmos w=0.5u l=1u  ; NAND of sense and supply
-xrunin sense_n sense run_mid VSS sg13_hv_nmos w=1u l=1u    ; NAND of sense and supply
-xrunin2 run_mid supply VSS VSS sg13_hv_nmos w=1u l=1u      ; NAND of sense and supply
-xrunbp run sense_n AVDD AVDD sg13_hv_pmos w=2u l=0.45u     ; drives the delay RC
-xrunbn run sense_n VSS VSS sg13_hv_nmos w=1u l=0.45u       ; drives the delay RC
-xokr run ok_delay VSS rppd w=0.5u l=1300u b=0              ; 676 kOhm, covers the VTRIM0 replica
+xlagr AVDD avdd_lag VSS rhigh w=0.5u l=920u b=0            ; 2.5 MOhm
+xlagc avdd_lag VSS cap_cmim w=31u l=31u                    ; 1.44 pF, 3.6 us
+xrampp ramp avdd_lag AVDD AVDD sg13_hv_pmos w=2u l=1u      ; on while AVDD outruns avdd_lag
+xrampr ramp VSS VSS rhigh w=0.5u l=1100u b=0               ; 3 MOhm, also holds ramp low in power-down
+xsteadyp steady ramp AVDD AVDD sg13_hv_pmos w=0.5u l=1u    ; inverter
+xsteadyn steady ramp VSS VSS sg13_hv_nmos w=0.5u l=1u      ; inverter
+xcorep sense_n sense AVDD AVDD sg13_hv_pmos w=0.5u l=1u    ; NAND of sense and ptat, core running
+xcorep2 sense_n ptat AVDD AVDD sg13_hv_pmos w=0.5u l=1u    ; NAND
+xcoren sense_n sense core_mid VSS sg13_hv_nmos w=1u l=1u   ; NAND
+xcoren2 core_mid ptat VSS VSS sg13_hv_nmos w=1u l=1u       ; NAND
+xcorebp core_ok sense_n AVDD AVDD sg13_hv_pmos w=0.5u l=1u ; inverter
+xcorebn core_ok sense_n VSS VSS sg13_hv_nmos w=0.5u l=1u   ; inverter
+xrunip run_n core_ok AVDD AVDD sg13_hv_pmos w=0.5u l=1u    ; NAND of core_ok, supply and steady
+xrunip2 run_n supply AVDD AVDD sg13_hv_pmos w=0.5u l=1u    ; NAND
+xrunip3 run_n steady AVDD AVDD sg13_hv_pmos w=0.5u l=1u    ; NAND
+xrunin run_n core_ok run_mid VSS sg13_hv_nmos w=1u l=1u    ; NAND
+xrunin2 run_mid supply run_mid2 VSS sg13_hv_nmos w=1u l=1u ; NAND
+xrunin3 run_mid2 steady VSS VSS sg13_hv_nmos w=1u l=1u     ; NAND
+xrunbp run run_n AVDD AVDD sg13_hv_pmos w=2u l=0.45u     ; drives the delay RC
+xrunbn run run_n VSS VSS sg13_hv_nmos w=1u l=0.45u       ; drives the delay RC
+xokr run ok_delay VSS rppd w=0.5u l=750u b=0               ; 390 kOhm, past the core's settling at every corner
 xokc ok_delay VSS cap_cmim w=77u l=77u                     ; 8.9 pF
 xokoff ok_delay off_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u  ; minimum, discharges the delay cap
 xokip okb_h ok_delay AVDD AVDD sg13_hv_pmos w=0.5u l=1u    ; slow input, long to limit crossing current
