@@ -58,10 +58,10 @@ xgaind pgate pgate AVDD AVDD sg13_hv_pmos w=4u l=4u               ; unit mirror 
 
 * START-UP
 * The kick runs until two detectors agree. sense sees a mirror copy against a resistor, so it is
-* low while the core is dead. ptat compares the drop across R1 with the built-in offset of a 2:1
-* pMOS pair (about 25 mV at 27 C, against 54 mV in the true state), so it stays low in the state
-* near 39% of I_B, in which the mirrors run but R1 carries almost nothing. The kick lifts the
-* amplifier output, which leaves the amplifier in control when it lets go.
+* low while the core is dead. ptat compares the drop across R1 (46 to 65 mV over the corners)
+* with the built-in offset of a 2:1 pMOS pair, so it stays low in the state near 39% of I_B, in
+* which the mirrors run but R1 carries almost nothing. The kick lifts the amplifier output, which
+* leaves the amplifier in control when it lets go.
 xsensep sense pgate AVDD AVDD sg13_hv_pmos w=4u l=4u       ; unit mirror
 xsenser sense VSS VSS rhigh w=0.5u l=1100u b=0             ; 3 MOhm, high-ohmic poly for area
 xsenseoff sense off_h VSS VSS sg13_hv_nmos w=0.5u l=0.5u   ; clears sense in power-down
