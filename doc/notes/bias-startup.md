@@ -3,62 +3,183 @@
 The core is a current-mode bandgap. Two unit pMOS mirrors feed a 1x and an 8x pnpMPA, each node
 shunted by R2, with R1 in series with the 8x device. A pMOS-input amplifier drives an nMOS gain
 device into the mirror's diode, so the mirror gate is a low-impedance node and the amplifier output
-carries the dominant pole. I_B is 2.5 uA per branch. Every line is a ratio of I_B, and every
-voltage line is I_B through rppd, so VCM, VCMC and IREF x R_f stay flat over temperature.
+carries the dominant pole (2 pF through 40 kOhm). I_B is 2.5 uA per branch. Every line is a ratio
+of I_B, and every voltage line is I_B through rppd, so VCM, VCMC and IREF x R_f stay flat over
+temperature.
 
-Start-up and bias_ok share one detector. A unit mirror copy drives `sense` against a 3 MOhm
-high-ohmic resistor. While the core is dead, `sense` is low and a long pMOS lifts the amplifier
-output. Once the copy carries about a sixth of I_B, `sense` goes high and the kick stops. `run` is
-`sense` and a supply detector (AVDD above about 2.7 V). bias_ok follows `run` through a 500 kOhm,
-8.9 pF delay.
+## Start-up
+
+The core also has a state near 39% of I_B (core nodes 0.47 V at tt) in which R1 carries almost
+nothing and each branch current is set by R2 alone (pm-operating-point.md). A detector on a
+mirror copy cannot tell that state from the true one, so the kick runs until two detectors agree:
+
+- `sense` is a unit mirror copy against 3 MOhm of rhigh. It is low while the core is dead and
+  goes high once the copy carries about a sixth of I_B.
+- `ptat` compares the two ends of R1 with a pMOS pair of two units on core_b against one on
+  core_e, loaded by an nMOS mirror and followed by a gain stage. The 2:1 ratio gives the pair a
+  built-in offset (n Vt ln 2 in weak inversion), and the drop across R1 is Vt ln 8 in the true
+  state (46 mV at ss_cold, 55 mV at tt, 65 mV at ff_hot in the startup bench), against almost
+  nothing in the false state. The pair's tail is a half mirror copy, so the detector runs in the
+  false state.
+
+Two long pMOS lift the amplifier output while `sense` is low (about 5 uA) or `ptat` is low
+(about 1.5 uA, more than the amplifier sinks at 39% of I_B). `sense_n`, low once both are high,
+also releases the VDIVG boost (vdivg-start.md).
+
+## bias_ok
+
+`run` is high when the core runs (`sense` and `ptat`), AVDD is above about 2.7 V (`supply`) and
+AVDD is not rising (`steady`). bias_ok follows `run` through 390 kOhm and 8.9 pF, an inverter and
+the down shifter. The delay only has to cover the core's settling to 0.02%, because the lines,
+VDIVG and VTRIM0 need only be within 0.02% at the first trim, which the sequencer makes 2.28 us
+after bias_ok (two synchroniser clocks and the 12 clocks of PRESET).
+
+`steady` comes from a ramp detector. avdd_lag follows AVDD through 2.5 MOhm and 1.44 pF (3.6 us),
+and a pMOS from AVDD with its gate on avdd_lag pulls `ramp` up against 3 MOhm while AVDD runs
+ahead by more than a threshold. A 10 us ramp (0.3 V/us at ss_cold) leads by about 1 V. The
+detector draws no current while AVDD is steady.
+
+The down shifter's latch is set by a minimum hv pMOS from DVDD whenever `ok_h` is low. With DVDD
+up and AVDD absent both pull-downs are off, and the latch used to keep its power-up state, so
+bias_ok could start high. The pMOS makes an absent AVDD read as bias_ok low.
+
+Power-down pulls VCM, VCMC (and CAL through R_cal), the amplifier tail and the VDIVG follower's
+source to VSS, so the bias leaves no line or follower node between off devices. These pull-downs
+and the detectors draw no current in power-down. Enabled, the start-up adds 1.75 uA (the pair's
+tail and the gain stage), and the startup bench reads 90.4 uA for the bias at tt against 88.6 uA
+before.
+
+## Startup bench
+
+`benches/startup.sp` runs four instances of the bias with their loads (16 cells to S as one
+m=16 instance, the divider's feeder cell and divider, the sinks, R_cal, the I-V input and the OTA
+follower input) in one 23 us transient.
+
+| instance | start | fast falls | checks |
+|---|---|---|---|
+| 1 | enable at 1 us, AVDD steady | 6 us after enable | core, bias_ok, lines |
+| 2 | pd_n high from 0, core forced into the false state by `.ic` | at 6 us | core, bias_ok |
+| 3 | AVDD ramp of 10 us, pd_n high, bias_ok latch forced high | 9 us after the ramp | core, bias_ok, lines |
+| 4 | AVDD ramp of 1 us, pd_n high, bias_ok latch forced high | 9 us after the ramp | core, bias_ok, lines |
+
+The false state is forced with the core nodes at 0.47 V, the mirror and amplifier at that current
+and `sense`, `ptat` and the kick already released. It is not held in this bench: the devices'
+inner nodes start at zero, and within 20 ns the core nodes fall to about 0.3 V with both
+detectors still reading a running core, from where the first-cut start-up recovered as well
+(scratch copy at tt). Instance 2 is therefore a start from a scrambled state. Its lines start
+from zero, which no real state does, so they are not checked there.
+
+The detectors were checked at DC instead, with both core nodes held at 0.47 V by sources in a
+scratch copy of the bias alone. At tt, ss_cold and ff_hot R1 then dropped under 2 mV, `ptat` read
+low and `sense_n` high, so the kick stayed on. The first-cut bias in the same copy read `sense`
+high and `sense_n` low, with the kick released, at all three corners.
+
+Each instance must meet every check, or the deck prints no t_start_us:
+
+- the core (I_B x R2 from the core nodes) reaches 1% of final and settles to 0.02% before fast
+  falls;
+- bias_ok stays low from 10 ns (the time the `uic` start takes to resolve the latch) until the
+  core has settled, and its first rise comes after that;
+- the cells' current on VBP, IREF, IOFF, VCM, VCMC, VTRIM0 and VDIVG are within 0.02% of final
+  before fast falls and by the first trim (bias_ok + 2.28 us).
+
+t_start_us is the worst of instances 1, 3 and 4, from enable or the ramp's end. The forced state's
+start (t_false_us), bias_ok after enable and after the ramps, the last line after enable and the
+smallest margin of the lines to the first trim are printed beside it.
+
+## Results
+
+Schematic, `signoff sim` of the startup bench on commit 58b5d44 at the locked corners and with
+`benches/crossed.toml` at the crossed ones. Times are in us after enable (instance 1) or after the
+ramp's end (instances 3 and 4). The core's settling is the last exit from 0.02%.
+
+| corner | t_start_us | forced state | core settled | bias_ok | last line | bias_ok, 10 us ramp | last line, 10 us ramp | bias_ok, 1 us ramp | last line, 1 us ramp | margin to the first trim |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.90 | 0.78 | 1.33 | 2.09 | 2.73 | 4.70 | 3.57 | 8.32 | 7.64 | 1.64 |
+| ss_cold | 1.15 | 0.83 | 1.47 | 2.60 | 3.89 | 7.12 | 5.48 | 11.02 | 8.93 | 0.99 |
+| ff_hot | 0.79 | 0.71 | 1.56 | 1.68 | 2.65 | 2.56 | 1.70 | 5.65 | 6.62 | 1.31 |
+| ss_cold_high | 0.95 | 0.56 | 1.86 | 2.39 | 2.55 | 8.20 | 6.15 | 12.10 | 8.47 | 2.12 |
+| ff_hot_low | no figure | 0.76 | 1.70 | 1.85 | 4.22 (VDIVG) | 2.18 | 2.36 | 5.28 | 6.91 | -0.10 |
+| ff_passives_wcs | 1.00 | 0.82 | 1.51 | 2.39 | 2.79 | 8.04 | 5.96 | 11.88 | 7.90 | 1.88 |
+| ss_passives_bcs | 0.87 | 0.75 | 1.47 | 1.81 | 2.65 | 2.19 | 3.40 | 5.44 | 7.32 | 0.39 |
+
+Before this change the bench read bias_start 1.78, 1.89 and 1.75 us and bias_ok 3.54 and 4.39 us
+after enable at tt and ss_cold (run I). The slowest line after enable is VTRIM0 or VDIVG at every
+corner, and VDIVG after the ramps.
 
 ## Failures met on the way
 
-All figures below come from the schematic, in `benches/startup.sp` or scratch copies of it.
+All figures below come from the schematic, in `benches/startup.sp` or scratch copies of it, at tt
+unless a corner is named.
 
-- **The kick into the mirror gate locked the core at a low current.** The first kick pulled the
-  mirror gate down directly. The core overshot, the amplifier output railed low, and when the kick
-  let go the amplifier had to slew back from VSS while its own tail current collapsed (tt). The
-  kick now lifts the amplifier output instead, so the amplifier is already near its operating point
-  when it takes over.
-- **The delay RC held `sense` at its trip point.** With the RC hung on `sense` itself, its
-  charging current (up to 3 uA) exceeded the 2.5 uA mirror copy. `sense` sat near 1.2 V, the kick
-  stayed half on and the core wandered (tt). A CMOS buffer now drives the RC.
-- **`sense` floated during a supply ramp.** A mirror-ratio comparator has no defined state at zero
-  current. During the 10 us ramp `sense` followed AVDD at about 0.6 x AVDD, the kick was too weak
-  to start the core, and the core only started after the ramp ended (tt). A resistor to VSS now
-  defines `sense` when the core is dead and also makes the trip current absolute.
-- **bias_ok rose at 1.3 V of AVDD during the ramp.** The logic on `run` works at any supply. We
-  added the supply detector, a wide pMOS from AVDD with its gate at the 1.95 V divider reference.
-- **VCMC took more than 5 us to come up.** The buffer's 3.75 pF dominant-pole capacitor slewed at
-  0.33 V/us from VSS (tt). The buffer now has 1 pF and a 2.5 uA tail, and the output capacitor is
-  0.5 pF so that the output pole stays well above the loop.
-- **VDIVG took more than 8 us.** The divider gates are about 25 pF, and the 5 uA reference leg
-  could not charge them (0.41 V after 7 us at tt, target 1.06 V). An nMOS follower now drives the
-  replica's source.
-- **The operating point of the bench did not converge.** An idle instance in power-down together
-  with a dead instance at AVDD = 0 gave NaN. The bench starts with `uic`, which is also the true
-  state of the ramp case.
+- **The start-up sensed the mirror, which runs in the false state.** `sense` alone let go at a
+  sixth of I_B, and the state near 39% of I_B has every mirror at 0.97 uA, so a chip landing
+  there stayed there. The start-up now also needs `ptat` from R1 (plan row C7).
+- **The core rang after the kick.** With the kick held until `ptat`, the core overshot to about
+  three times I_B, undershot into the region where R1 carries little (so `ptat` fell and kicked
+  again) and reached 0.02% only 2.85 us after enable (2.90 at ss_cold, 2.91 at ff_hot), later
+  than any bias_ok within 2.8 us could be. A resistor in series with the 2 pF dominant-pole
+  capacitor puts a zero near the loop's crossover (2 MHz with 40 kOhm). In scratch copies with
+  instances 1 and 2 the core settled 1.10 us after enable with 40 kOhm, 2.06 with 60 kOhm,
+  2.67 with 80 kOhm and 4.13 with 120 kOhm, and 2.46 us with 4 pF and no resistor. The zero is
+  two decades above the audio band.
+- **bias_ok rose before a supply ramp ended, and the lines moved after it** (plan row C6). With a
+  10 us ramp it rose 0.06 us after the ramp's end at tt and 1.41 us before it at ff_hot, while
+  the slowest line reached 0.02% 3.3 and 1.6 us after the end. `steady` now holds `run` low while
+  AVDD rises.
+- **The ramp detector's edge kicked the lines.** Its first load was a 0.3 uA sink with its gate
+  on ngate. When `ramp` fell, 5.9 us after the end of a 10 us ramp, VTRIM0 dipped by 7.6 mV and
+  the cells' current by 0.1%. A 3 MOhm rhigh now loads `ramp`, and the lines after the 10 us
+  ramp settle 3.57 us after its end.
+- **Holding the VDIVG boost through a ramp pinned VDIVG.** With the boost released by `run`,
+  which waits for `steady`, VDIVG sat at 0.24 V until the ramp detector let go and needed
+  1.5 us more. The boost lets go with the core again (`sense_n`).
+- **bias_ok could start high while AVDD was absent** (plan row V2). The old bench read bias_ok's
+  last rise, so a bias_ok high from DVDD's power-up passed. The latch is now set while `ok_h` is
+  low, and the ramp instances start with it forced high and fail on any bias_ok before the core
+  has settled.
+- **A MIM capacitor's `.ic` did not hold.** cap_cmim puts its plate on an inner node, so an
+  initial condition on the outer node was pulled back to zero at once. The bench sets both.
+- Earlier failures, kept from the first cut: the kick into the mirror gate locked the core at a
+  low current (the kick now lifts the amplifier output); the delay RC on `sense` itself held the
+  comparator at its trip point (a buffer now drives it); `sense` floated during a supply ramp (the
+  resistor to VSS defines it); bias_ok rose at 1.3 V of AVDD (the supply detector); VCMC took more
+  than 5 us (1 pF and a 2.5 uA tail); VDIVG took more than 8 us (the nMOS follower).
+
+## Tolerances and CPU time
+
+The deck runs at reltol 1e-4 with a 20 ns print step, which also caps the time step. The tt deck
+of the run above was rerun by hand with reltol 5e-5.
+
+| figure | reltol 1e-4 | reltol 5e-5 |
+|---|---|---|
+| t_start_us | 0.8958 | 0.8962 |
+| t_false_us | 0.7836 | 0.7841 |
+| t_bias_ok_us | 2.0873 | 2.0873 |
+| t_lines_us | 2.7292 | 2.7294 |
+| t_bias_ok_ramp_us | 8.3150 | 8.3151 |
+| trim_margin_min_us | 1.638 | 1.638 |
+| core settled after enable (us) | 1.326 | 1.326 |
+| CPU seconds | 102 | 115 |
+
+t_start_us moved by 0.0005 us against a margin of 4.1 us, so reltol 1e-4 stays. The same deck
+took 96 CPU seconds at ss_cold and 99 at ff_hot, run by hand one at a time, against 150.
 
 ## Open issues
 
-- **bias_ok window over corners.** Instance 1 of the startup bench gives the following figures.
-
-  | corner | lines settled (us) | bias_ok (us) |
-  |---|---|---|
-  | tt | 2.63 | 2.76 |
-  | ss_cold | not printed | 3.42 |
-  | ff_hot | 2.62 | 2.22 |
-
-  An RC delay spreads by about 25% between ff_hot and ss_cold, while the lines take about 2.6 us
-  at every corner. A fixed delay therefore cannot meet both limits. The lines must settle by about
-  1.8 us, or bias_ok must sense settling directly, for example by comparing each filtered gate with
-  its core node.
+- **VDIVG at ff_hot_low.** At the crossed corner ff_hot_low (ff, 3.0 V, 85 C) VDIVG reaches
+  0.02% 4.22 us after enable, 0.10 us after the first trim, because bias_ok comes early there
+  (1.85 us) and VDIVG is slow at 3.0 V. The bench prints no t_start_us at that corner. The boost
+  now lets go about 0.4 us after enable, because the core starts sooner, and we have not tried
+  releasing it later (for example from the delay node) or more slowly.
+- **bias_ok window.** bias_ok comes 0.12 us after the core has settled at ff_hot and 0.20 us
+  before the 2.8 us that the wake-up budget allows at ss_cold. The RC delay spreads with rppd and
+  MIM while the core's settling does not, so a faster core would widen both margins.
 - **VDIVG at ss_cold.** The follower's gate must sit at 1.95 V plus a body-affected nMOS Vgs, about
-  2.95 V. That leaves no headroom for its mirror at AVDD = 3.0 V, so DIV reads 1.70 V at ss_cold
+  2.95 V, which leaves its mirror no headroom at AVDD = 3.0 V, so DIV reads 1.70 V at ss_cold
   against 1.91 V at tt.
-- **Budget.** The bias draws 73 uA at tt, against about 60 uA in the plan. Most of it goes to the
-  IREF and IOFF diodes (12.5 uA each) and the VBP replica (11.25 uA). These are sized for settling
-  within the bias_ok window.
-- **bias_ok in a supply ramp** rises about 1 us before the 10 us ramp ends at tt, at about 3.1 V.
-  The lines are in regulation there but still move with AVDD.
+- **bias_ok after a fast ramp** comes 5.3 to 12.1 us after the end of a 1 us ramp, because the
+  ramp detector waits until avdd_lag is within a threshold of AVDD. No row limits it.
+- **Budget.** The startup bench reads 90.4 uA for the bias at tt (81.8 at ss_cold, 100.2 at
+  ff_hot), 1.75 uA more than before, most of it in the IREF and IOFF diodes (12.5 uA each) and the
+  VBP replica (11.25 uA).
