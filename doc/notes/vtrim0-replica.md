@@ -38,25 +38,19 @@ of the same size). Main and trim then carry IREF at the cell's own V_DS, as a tr
   in the whole check of commit 7428aac the ff_hot spread samples 1 and 2 read 0.053 and 0.052%
   and the noise deck at tt 529.6 uVrms (that check was stopped once pm_cal had failed). The
   same capacitor made pm_cal's transient operating point stop at ss_cold and ff_hot, which
-  voids that row, so it was taken out again. The replica's operating point is still open.
-- The replica turns a current error into 1.7 times its relative size on VTRIM0, so it is the last
-  line to reach 0.02%. At tt it did so 0.2 us after bias_ok, so the bias_ok delay resistor grew
-  from 500 to 676 kOhm. The startup bench then read bias_ok 3.54 us after enable at tt and 4.39 us
-  at ss_cold, each after every line. At ff_hot it still rises 35 ns before VTRIM0 settles.
-- The startup bench's load on VTRIM0 is now the OTA's follower input alone. The 1 pF hold
-  capacitor it carried belonged to an earlier preset path and is not on VTRIM0 in the converter.
-- The line check itself was later than it needed to be. VTRIM0 and the lines must have settled
-  when the first cell is trimmed, which the sequencer does 2.28 us after bias_ok (two
-  synchroniser clocks and the 12 clocks of PRESET), while bias_ok itself only has to wait for
-  the core. The startup bench now holds the core within 0.02% against bias_ok and every line and
-  VTRIM0 within 0.02% against the first trim. Runs of that bench through `signoff sim` on the
-  schematic: the core settled 0.42 us before bias_ok at ff_hot, 1.11 us at tt and 1.86 us at
-  ss_cold, and the last line (VTRIM0 at every corner) 2.86 us (tt), 3.56 us (ss_cold) and 2.24 us
-  (ff_hot) before the first trim. bias_start read 1.78, 1.89 and 1.75 us.
-- The ff_hot spread samples still stop before their transient starts. In scratch copies of the
-  deck of sample 3 at ff_hot (`op` alone), Newton, gmin and source stepping failed in power-down
-  and the transient operating point stopped with timestep too small, reported at the core's
-  pnpMPA, which carries no current then. A 1 GOhm bleed from AVDD to each pnp emitter, or an
-  off pMOS there, let the transient operating point finish, but Newton then failed again from
-  it, with singular-matrix warnings at the bias_ok down shifter and an rppd's internal node. No
-  change was made to the design, and the row stays without an ff_hot figure.
+  voids that row, so it was taken out again.
+- The replica turns a current error into 1.7 times its relative size on VTRIM0, so it is among
+  the last lines to reach 0.02%. At tt it did so 0.2 us after bias_ok, so the bias_ok delay
+  resistor grew from 500 to 676 kOhm, and bias_ok came 3.54 us after enable at tt and 4.39 us at
+  ss_cold. That was the wrong remedy: bias_ok only has to wait for the core, while VTRIM0 and the
+  lines must have settled when the first cell is trimmed, which the sequencer does 2.28 us after
+  bias_ok (two synchroniser clocks and the 12 clocks of PRESET). The startup bench now holds the
+  core within 0.02% against bias_ok and every line, VDIVG and VTRIM0 within 0.02% against the
+  first trim, and the delay is 390 kOhm (bias-startup.md).
+- The startup bench's load on VTRIM0 is the OTA's follower input alone. The 1 pF hold capacitor
+  it once carried belonged to an earlier preset path and is not on VTRIM0 in the converter.
+- The ff_hot spread samples stopped before their transient, reported at the core's pnpMPA. A
+  1 GOhm bleed to each pnp emitter let the transient operating point finish but not Newton. The
+  replica and the bias were not the cause: Newton fails on the array's held trim gates, and the
+  transient operating point on the bias_ok down shifter's undefined latch
+  (ff-hot-operating-point.md).
