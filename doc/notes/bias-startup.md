@@ -169,9 +169,10 @@ took 96 CPU seconds at ss_cold and 99 at ff_hot, run by hand one at a time, agai
 
 - **VDIVG at ff_hot_low.** At the crossed corner ff_hot_low (ff, 3.0 V, 85 C) VDIVG reaches
   0.02% 4.22 us after enable, 0.10 us after the first trim, because bias_ok comes early there
-  (1.85 us) and VDIVG is slow at 3.0 V. The bench prints no t_start_us at that corner. The boost
-  now lets go about 0.4 us after enable, because the core starts sooner, and we have not tried
-  releasing it later (for example from the delay node) or more slowly.
+  (1.85 us) and VDIVG is slow at 3.0 V. The bench prints no t_start_us at that corner. In a
+  scratch copy VDIVG rose from zero at about 0.25 V/us into the divider's 25 pF, which points at
+  the follower's drive at 3.0 V. Halving the boost left the time at 4.22 us, and releasing the
+  boost from the delay node instead of `sense_n` made it 4.92 us.
 - **bias_ok window.** bias_ok comes 0.12 us after the core has settled at ff_hot and 0.20 us
   before the 2.8 us that the wake-up budget allows at ss_cold. The RC delay spreads with rppd and
   MIM while the core's settling does not, so a faster core would widen both margins.
