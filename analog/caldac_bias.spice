@@ -130,6 +130,7 @@ xdiva div_mid VDIVG div_ref div_ref sg13_hv_pmos w=48u l=8u ng=32   ; 32 units, 
 xdivb VDIVG VDIVG div_mid div_ref sg13_hv_pmos w=48u l=8u ng=32     ; 32 units, lower half
 xdivs VDIVG ngate VSS VSS sg13_hv_nmos w=1.25u l=4u        ; 32 x 48.83 nA
 xdivoff VDIVG off_h VSS VSS sg13_hv_nmos w=1u l=0.45u      ; divider gate low in power-down
+xdivroff div_ref off_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; minimum, the follower and replica wells would float
 
 * The feeder's current lifts DIV and, through the divider's gate capacitance, VDIVG to near AVDD
 * at start-up, and the 1.56 uA leg alone took 4 us to pull it back. The slow fall coupled into
@@ -154,6 +155,7 @@ xcmf AVDD cm_out VCM VSS sg13_hv_nmos w=8u l=1u            ; follower
 xcms VCM ngate VSS VSS sg13_hv_nmos w=2u l=4u              ; 2.5 uA
 xcml VCM VSS cap_cmim w=18u l=18u                          ; 0.5 pF, output pole well above the loop
 xcmoff cm_out off_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u    ; follower off in power-down
+xvcmoff VCM off_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u     ; minimum, defines the line in power-down
 
 * VCMC
 xvcrp vcmc_ref pgate AVDD AVDD sg13_hv_pmos w=4u l=4u      ; unit mirror
@@ -169,6 +171,7 @@ xbuff AVDD buf_out VCMC VSS sg13_hv_nmos w=8u l=1u         ; follower
 xbufs VCMC ngate VSS VSS sg13_hv_nmos w=2u l=4u            ; 2.5 uA, covers R_cal's current
 xbufl VCMC VSS cap_cmim w=18u l=18u                        ; 0.5 pF, output pole well above the loop
 xbufoff buf_out off_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u  ; follower off in power-down
+xvcmcoff VCMC off_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u   ; minimum, defines the line and CAL in power-down
 
 * CASCODE GATE
 * Puts the sink cascodes' sources at 0.65 V.
@@ -247,5 +250,6 @@ xokdown DVDD VSS ok_h okb_h bias_ok caldac_bias_down
 * POWER-DOWN
 xpgoff pgate on_h AVDD AVDD sg13_hv_pmos w=1u l=0.45u      ; holds the whole mirror off
 xampoff amp_out off_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u  ; minimum, only pulls a gate node
+xamptoff amp_tail off_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; minimum, the tail sits between off devices
 xngoff ngate off_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u     ; minimum, only pulls a gate node
 .ends caldac_bias
