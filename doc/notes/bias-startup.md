@@ -44,10 +44,11 @@ up and AVDD absent both pull-downs are off, and the latch used to keep its power
 bias_ok could start high. The pMOS makes an absent AVDD read as bias_ok low.
 
 Power-down pulls VCM, VCMC (and CAL through R_cal), the amplifier tail and the VDIVG follower's
-source to VSS, so the bias leaves no line or follower node between off devices. These pull-downs
-and the detectors draw no current in power-down. Enabled, the start-up adds 1.75 uA (the pair's
-tail and the gain stage), and the startup bench reads 90.4 uA for the bias at tt against 88.6 uA
-before.
+source to VSS, so no line or follower node of the bias sits between off devices. These
+pull-downs and the detectors draw no current in power-down (power-down bench at ff_hot, 85 C:
+4.118 uA for the whole IP against 4.116 uA in run I). Enabled, the start-up adds 1.75 uA (the
+pair's tail and the gain stage), and the startup bench reads 90.4 uA for the bias at tt against
+88.6 uA before.
 
 ## Startup bench
 
@@ -138,6 +139,10 @@ unless a corner is named.
   last rise, so a bias_ok high from DVDD's power-up passed. The latch is now set while `ok_h` is
   low, and the ramp instances start with it forced high and fail on any bias_ok before the core
   has settled.
+- **Power-down pull-downs moved which spread sample stops.** With the pull-downs ff_hot spread
+  sample 3 stopped in its transient operating point, and without them sample 1 did, while
+  samples 2 and 3 reached it (ff-hot-operating-point.md). The pull-downs stay, because the
+  fallback's outcome is not a property of these nodes.
 - **A MIM capacitor's `.ic` did not hold.** cap_cmim puts its plate on an inner node, so an
   initial condition on the outer node was pulled back to zero at once. The bench sets both.
 - Earlier failures, kept from the first cut: the kick into the mirror gate locked the core at a

@@ -1,0 +1,82 @@
+# Operating point of the mismatch decks at ff_hot
+
+Every ff_hot sample of the spread bench stopped before its transient. Newton, gmin stepping and
+source stepping failed, and the transient operating point then stopped with timestep too small,
+reported at the core's pnpMPA, with every node at NaN. The ss_cold samples ran, and so did the
+top deck at ff_hot, which is the same converter without mismatch.
+
+## What the runs showed
+
+We copied the deck of sample 1 and replaced the sequencer by 2 kOhm resistors to the levels of its
+reset state (pd_n low, every control low), keeping the order of the instances so that each device
+drew the same mismatch. The copy failed as the deck did. Every run below is an `op` of such a copy
+on the schematic at ff_hot, with the bench's own options (reltol 1e-4, KLU, rshunt 1e12) and the
+bias as it was before this change.
+
+| change to the copy | result |
+|---|---|
+| none (seeds 1, 2 and 3) | Newton, gmin and source stepping fail |
+| no mismatch on any device | dynamic gmin stepping converges (8 CPU s) |
+| mismatch on rppd, MIM and HBT only | dynamic gmin stepping converges (9 CPU s) |
+| mismatch on MOS only | fails |
+| no mismatch on the array's devices (mm_ok=0), the rest as drawn | dynamic gmin stepping converges (5 CPU s) |
+| no mismatch on the bias, the divider, the OTA or the I-V stage alone | fails |
+| 1 GOhm from each of the 17 held trim gates to VSS | dynamic gmin stepping converges (5 CPU s) |
+| 1 GOhm on each of 89 weakly defined nodes of the five blocks, held gates excepted | fails |
+| CALG tied to AVDD by a source | dynamic gmin stepping converges |
+| CALG pulled to AVDD by a pMOS in power-down (scratch copy of the OTA) | seed 1 by source stepping, seed 2 only through the transient operating point |
+| rshunt 1e10 instead of 1e12 | dynamic gmin stepping converges (7 CPU s) |
+
+The resistors and sources in the table were probes in scratch copies only.
+
+Newton therefore fails on the held trim gates, not on the bias. While a cell holds, and in
+power-down, its held gate sees only gates, a MIM capacitor and the junctions and channels of two
+open switches and a dummy. CALG, which the OTA leaves floating in power-down, joins all 17 through
+the open switches. The benches give every node 1 TOhm to ground (rshunt), which moves a held gate
+by about 0.1 mV in a refresh interval. At 85 C on the fast corner the leakage into a held gate is
+tens of pA and changes steeply with its voltage, and with mismatch each gate balances at its own
+point, so Newton has no usable slope on 18 nodes.
+
+The transient operating point is a separate matter, and there the bias was at fault. The bias_ok
+down shifter had no defined state while AVDD was low (both pull-downs off), which the transient
+operating point passes through as it ramps the supplies, and the warnings before the NaN named
+its latch node. With the latch set while `ok_h` is low (bias-startup.md) and nothing else changed,
+the whole deck of sample 1 reached its transient operating point (0.5 us run, 96 CPU s). It
+still fails in one sample in three (below).
+
+## Why the fallback is no fault of the circuit
+
+A held gate is the storage node of a sample-and-hold. It has no DC path in hold by design, and in
+power-down its level does not matter, because PRESET parks every hold node at VTRIM0 after each
+enable. The transient operating point that the spread deck falls back on is the circuit's own
+state after its supplies ramp, and rshunt is the bench's only stand-in. A DC path for the held
+gates in power-down would need a power-down signal in the array, which has none, or the OTA
+driving CALG in power-down together with closed hold switches in OFF. Neither belongs to the bias.
+
+## Runs with the bias of this change
+
+Schematic, bias of commit abb8633, whose circuit is the one committed. The short runs are hand
+copies of each deck with the transient cut to 0.5 us or with `op` alone, one at a time.
+
+| deck | corner | operating point | CPU s |
+|---|---|---|---|
+| top, 0.5 us | tt, ss_cold, ff_hot | dynamic gmin stepping | 12, 14, 15 |
+| spread samples 1 and 2, 0.5 us | ss_cold | dynamic gmin stepping | 14, 15 |
+| spread sample 3, 0.5 us | ss_cold | transient operating point | 95 |
+| noise, `op` | tt, ss_cold | dynamic gmin stepping | 30, 152 |
+| noise, `op` | ff_hot | transient operating point | 97 |
+| spread samples 1 and 2, whole | ff_hot | transient operating point | about 1200 each |
+| spread sample 3, whole | ff_hot | transient operating point stopped, NaN | under 60 |
+
+The whole ff_hot spread runs (`signoff sim ... spread --corner ff_hot -j 1`, 2452 CPU s for the
+three) gave cal_spread 0.0211% and 0.0201% and uncal_spread 0.139% and 0.141% for samples 1 and
+2, against 0.06% for cal_spread. Sample 3 stopped in its transient operating point with timestep
+too small and every node at NaN, after singular-matrix warnings at inner nodes of the I-V stage's
+R_f and nulling resistor (rppd). Without the bias's four power-down pull-downs, in 0.5 us copies,
+samples 2 and 3 reached their transient operating point and sample 1 stopped in the same way. The
+fallback thus depends on details that have nothing to do with the nodes it stops at, and the row
+has two of its three samples at ff_hot.
+
+At ff_hot the noise deck's transient operating point left OUT at 1.593 V against 1.499 V at tt.
+Its held gates are tied to CALG through 1 TOhm, which the fallback's 10 us cannot settle, so that
+point is not the DC one. The noise deck is not part of the bias, and this is recorded here only.
