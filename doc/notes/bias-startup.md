@@ -18,7 +18,7 @@ mirror copy cannot tell that state from the true one, so the kick runs until two
 - `ptat` compares the two ends of R1 with a pMOS pair of two units on core_b against one on
   core_e, loaded by an nMOS mirror and followed by a gain stage. The 2:1 ratio gives the pair a
   built-in offset (n Vt ln 2 in weak inversion), and the drop across R1 is Vt ln 8 in the true
-  state (46 mV at ss_cold, 55 mV at tt, 65 mV at ff_hot in the startup bench), against almost
+  state (46 mV at ss_cold, 55 mV at tt, 65 mV at ff_hot in scratch copies of the startup bench), against almost
   nothing in the false state. The pair's tail is a half mirror copy, so the detector runs in the
   false state.
 
@@ -36,7 +36,7 @@ after bias_ok (two synchroniser clocks and the 12 clocks of PRESET).
 
 `steady` comes from a ramp detector. avdd_lag follows AVDD through 2.5 MOhm and 1.44 pF (3.6 us),
 and a pMOS from AVDD with its gate on avdd_lag pulls `ramp` up against 3 MOhm while AVDD runs
-ahead by more than a threshold. A 10 us ramp (0.3 V/us at ss_cold) leads by about 1 V. The
+ahead by more than a threshold. A 10 us ramp at ss_cold (0.3 V/us) should lead by about 1 V (3.6 us times 0.3 V/us). The
 detector draws no current while AVDD is steady.
 
 The down shifter's latch is set by a minimum hv pMOS from DVDD whenever `ok_h` is low. With DVDD
@@ -81,8 +81,8 @@ Each instance must meet every check, or the deck prints no t_start_us:
   falls;
 - bias_ok stays low from 10 ns (the time the `uic` start takes to resolve the latch) until the
   core has settled, and its first rise comes after that;
-- the cells' current on VBP, IREF, IOFF, VCM, VCMC, VTRIM0 and VDIVG are within 0.02% of final
-  before fast falls and by the first trim (bias_ok + 2.28 us).
+- the cells' current on VBP, the IREF and IOFF currents, VCM, VCMC, VTRIM0 and VDIVG are within
+  0.02% of final before fast falls and by the first trim (bias_ok + 2.28 us).
 
 t_start_us is the worst of instances 1, 3 and 4, from enable or the ramp's end. The forced state's
 start (t_false_us), bias_ok after enable and after the ramps, the last line after enable and the
@@ -104,9 +104,9 @@ ramp's end (instances 3 and 4). The core's settling is the last exit from 0.02%.
 | ff_passives_wcs | 1.00 | 0.82 | 1.51 | 2.39 | 2.79 | 8.04 | 5.96 | 11.88 | 7.90 | 1.88 |
 | ss_passives_bcs | 0.87 | 0.75 | 1.47 | 1.81 | 2.65 | 2.19 | 3.40 | 5.44 | 7.32 | 0.39 |
 
-Before this change the bench read bias_start 1.78, 1.89 and 1.75 us and bias_ok 3.54 and 4.39 us
-after enable at tt and ss_cold (run I). The slowest line after enable is VTRIM0 or VDIVG at every
-corner, and VDIVG after the ramps.
+Before this change the bench read bias_start 1.78, 1.89 and 1.75 us (run I) and bias_ok 3.54 and
+4.39 us after enable at tt and ss_cold (vtrim0-replica.md). In scratch copies the slowest line
+after enable was VTRIM0 at tt and VDIVG at ss_cold and ff_hot.
 
 ## Failures met on the way
 
