@@ -73,9 +73,11 @@ three) gave cal_spread 0.0211% and 0.0201% and uncal_spread 0.139% and 0.141% fo
 2, against 0.06% for cal_spread. Sample 3 stopped in its transient operating point with timestep
 too small and every node at NaN, after singular-matrix warnings at inner nodes of the I-V stage's
 R_f and nulling resistor (rppd). Without the bias's four power-down pull-downs, in 0.5 us copies,
-samples 2 and 3 reached their transient operating point and sample 1 stopped in the same way. The
-fallback thus depends on details that have nothing to do with the nodes it stops at, and the row
-has two of its three samples at ff_hot.
+samples 2 and 3 reached their transient operating point and sample 1 stopped in the same way. A whole
+hand run of sample 3's deck without the pull-downs (1057 CPU s, post script run by hand) gave
+cal_spread 0.0180% and uncal_spread 0.162%. The fallback thus depends on details that have nothing
+to do with the nodes it stops at, and with the committed bias the row has two of its three
+samples at ff_hot.
 
 At ff_hot the noise deck's transient operating point left OUT at 1.593 V against 1.499 V at tt.
 Its held gates are tied to CALG through 1 TOhm, which the fallback's 10 us cannot settle, so that
