@@ -1,11 +1,11 @@
 caldac_bias start-up from enable, from the false state and from two supply ramps
 
 * Instance 1 is enabled at tenable with AVDD steady. Instance 2 has pd_n high from the start with
-* its core forced into the state near 39% of I_B. Instances 3 and 4 have pd_n high while AVDD ramps
+* its core held in the state near 39% of I_B until thold. Instances 3 and 4 have pd_n high while AVDD ramps
 * from 0 to vdd in tramp and tramp_fast, with DVDD up and the bias_ok latch forced high. fast falls
-* tfast after enable or the forced start, as READY would drop it, and tfast_ramp after a ramp's
-* end, because bias_ok comes later there.
-.param tenable=1u tramp=10u tramp_fast=1u tfast=6u tfast_ramp=9u
+* tfast after enable or the release, as READY would drop it, and tfast_ramp after a ramp's end,
+* because bias_ok comes later there.
+.param tenable=1u thold=1u tramp=10u tramp_fast=1u tfast=6u tfast_ramp=9u
 
 * LOADS
 * The cells' trims are off, so their current reads VBP alone. Sixteen cells feed S as one
@@ -51,7 +51,7 @@ vdvdd dvdd 0 {dvdd}
 vpd1 pd1_drive 0 pwl(0 0 {tenable} 0 {tenable+0.2n} {dvdd})
 vfast1 fast1_drive 0 pwl(0 0 {tenable} 0 {tenable+0.2n} {dvdd} {tenable+tfast} {dvdd} {tenable+tfast+0.2n} 0)
 vpd2 pd2_drive 0 {dvdd}
-vfast2 fast2_drive 0 pwl(0 {dvdd} {tfast} {dvdd} {tfast+0.2n} 0)
+vfast2 fast2_drive 0 pwl(0 {dvdd} {thold+tfast} {dvdd} {thold+tfast+0.2n} 0)
 vfast3 fast3_drive 0 pwl(0 {dvdd} {tramp+tfast_ramp} {dvdd} {tramp+tfast_ramp+0.2n} 0)
 vfast4 fast4_drive 0 pwl(0 {dvdd} {tramp_fast+tfast_ramp} {dvdd} {tramp_fast+tfast_ramp+0.2n} 0)
 rpd1 pd1_drive pd_n1 2k
@@ -76,7 +76,15 @@ xload4 avdd4 vbp4 vbc4 vtrim4 vdivg4 vcm4 vcmc4 iref4 ioff4 ib_ota4 ib_iv4 start
 * FALSE STATE
 * Core nodes at 0.47 V, where R2 alone carries the branch current (0.97 uA) and R1 almost nothing,
 * the mirror and amplifier at that current, and every detector of the start-up reading a running
-* core, so the start-up must find the state from the core itself.
+* core, so the start-up must find the state from the core itself. Three switches hold the core
+* nodes there until thold, because the devices' inner nodes start at zero and would otherwise
+* pull the core out of the state within 20 ns. A start-up that senses only the mirror stays in
+* the state after the release.
+vfalse false_level 0 0.47
+vhold hold_drive 0 pwl(0 {vdd} {thold} {vdd} {thold+0.2n} 0)
+xholda xdut2.core_a hold_drive false_level 0 sg13_hv_nmos w=4u l=0.45u
+xholdb xdut2.core_b hold_drive false_level 0 sg13_hv_nmos w=4u l=0.45u
+xholde xdut2.core_e hold_drive false_level 0 sg13_hv_nmos w=4u l=0.45u
 .ic v(xdut2.core_a)=0.47 v(xdut2.core_b)=0.47 v(xdut2.core_e)=0.47
 .ic v(xdut2.pgate)={vdd-0.94} v(xdut2.amp_out)=0.71 v(xdut2.amp_z)=0.71 v(xdut2.xampc.1)=0.71 v(xdut2.amp_mirror)=0.71 v(xdut2.amp_tail)=1.4
 .ic v(xdut2.on_h)={vdd} v(xdut2.off_h)=0 v(xdut2.sense)={vdd} v(xdut2.kick)={vdd}
@@ -104,17 +112,17 @@ save v(dvdd) vavdd1#branch vibota1#branch vibiv1#branch
 + v.xload1.vcal#branch v.xload2.vcal#branch v.xload3.vcal#branch v.xload4.vcal#branch
 + v.xload1.vsum#branch v.xload2.vsum#branch v.xload3.vsum#branch v.xload4.vsum#branch
 + v.xload1.vdivout#branch v.xload1.vibota#branch v.xload1.vibiv#branch
-+ v(vbp1) v(vbc1) v(xdut1.iref_gate) v(xdut1.ioff_gate) v(xload1.div)
++ v(vbp1) v(vbc1) v(xdut1.iref_gate) v(xdut1.ioff_gate) v(xload1.div) v(xdut2.sense_n)
 * uic: the ramps start from a dead circuit and instance 2 from its forced state
 tran 20n 23u uic
 let failed = 0
 let dvdd_level = v(dvdd)[0]
 
 * START TIMES
-* t0 is enable (1), the forced state (2) or the ramp's end (3, 4); the lines count only until fast
+* t0 is enable (1), the release of the forced state (2) or the ramp's end (3, 4); the lines count only until fast
 * falls, and the first trim follows bias_ok by 2.28 us (synchroniser and PRESET).
-compose start_at values 1e-6 0 10e-6 1e-6
-compose fast_at values 7e-6 6e-6 19e-6 10e-6
+compose start_at values 1e-6 1e-6 10e-6 1e-6
+compose fast_at values 7e-6 7e-6 19e-6 10e-6
 let trim_delay = 2.28e-6
 let start_us = vector(4)
 let ok_us = vector(4)
@@ -197,14 +205,28 @@ foreach inst 1 2 3 4
     echo "startup: instance $inst: a measurement found no point"
     let failed = 1
   else
-    meas tran early max okn from=10n to=$&t_settled
-    if early gt 0.5
-      echo "startup: instance $inst: bias_ok was high before the core settled"
-      let failed = 1
-    end
-    if t_ok lt t_settled
-      echo "startup: instance $inst: bias_ok rose before the core settled to 0.02%"
-      let failed = 1
+    * From the held false state the core only has to settle by the first trim, because the kick
+    * runs until R1 carries current, later than after an enable.
+    if $inst eq 2
+      meas tran early max okn from=10n to=$&t0
+      if early gt 0.5
+        echo "startup: instance 2: bias_ok was high while the core was held"
+        let failed = 1
+      end
+      if t_settled gt t_ok + trim_delay
+        echo "startup: instance 2: the core had not settled to 0.02% by the first trim"
+        let failed = 1
+      end
+    else
+      meas tran early max okn from=10n to=$&t_settled
+      if early gt 0.5
+        echo "startup: instance $inst: bias_ok was high before the core settled"
+        let failed = 1
+      end
+      if t_ok lt t_settled
+        echo "startup: instance $inst: bias_ok rose before the core settled to 0.02%"
+        let failed = 1
+      end
     end
     * The forced state sets the core alone and its lines start from zero, which no real state
     * does, so instance 2 is held to its core and bias_ok only.
@@ -224,6 +246,14 @@ foreach inst 1 2 3 4
   let lines_us[$inst - 1] = (t_lines - t0) * 1e6
   let trim_margin_us[$inst - 1] = (t_ok + trim_delay - t_lines) * 1e6
 end
+* HELD FALSE STATE
+* sense_n must read a dead core 10 ns before the release at thold, so that the kick is still on
+meas tran held_sense_n find v(xdut2.sense_n) at=0.99u
+if held_sense_n lt 1.0
+  echo "startup: instance 2: the start-up read the held false state as a running core"
+  let failed = 1
+end
+
 let start_us1 = start_us[0]
 let start_us2 = start_us[1]
 let start_us3 = start_us[2]
