@@ -134,10 +134,11 @@ xdivroff div_ref off_h VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; minimum, the follow
 
 * The feeder's current lifts DIV and, through the divider's gate capacitance, VDIVG to near AVDD
 * at start-up, and the 1.56 uA leg alone took 4 us to pull it back. The slow fall coupled into
-* VBP and moved the first burst trims, so a boosted sink helps until the core runs. It lets go
-* before bias_ok, because its release kicks ngate and every line on it.
+* VBP and moved the first burst trims, so a boosted sink holds VDIVG low until bias_ok, and the
+* leg then lifts it to its level well before the first trim. Released with the core instead, it
+* let VDIVG ride up with DIV until 6 us after enable, past the first trim.
 xdivsb div_boost ngate VSS VSS sg13_hv_nmos w=20u l=4u     ; 25 uA, sixteen times xdivs
-xdivsw VDIVG sense_n div_boost VSS sg13_hv_nmos w=2u l=0.45u ; boost until the core runs
+xdivsw VDIVG okb_h div_boost VSS sg13_hv_nmos w=2u l=0.45u ; boost until bias_ok
 
 * VCM
 * Buffered like VCMC. The I-V input pair kicked the bare 600 kOhm leg by 10 mV at every
