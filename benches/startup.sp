@@ -3,9 +3,10 @@ caldac_bias start-up from enable, from the false state and from two supply ramps
 * Instance 1 is enabled at tenable with AVDD steady. Instance 2 has pd_n high from the start with
 * its core held in the state near 39% of I_B until thold. Instances 3 and 4 have pd_n high while AVDD ramps
 * from 0 to vdd in tramp and tramp_fast, with DVDD up and the bias_ok latch forced high. fast falls
-* tfast after enable or the release, as READY would drop it, and tfast_ramp after a ramp's end,
-* because bias_ok comes later there.
-.param tenable=1u thold=1u tramp=10u tramp_fast=1u tfast=6u tfast_ramp=9u
+* tfast after enable or the release, as READY would drop it. In the ramp instances it falls at
+* tfast_ramp, after the first trim of both, because bias_ok comes up to 12 us after the end of a
+* 1 us ramp.
+.param tenable=1u thold=1u tramp=10u tramp_fast=1u tfast=6u tfast_ramp=21u
 
 * LOADS
 * The cells' trims are off, so their current reads VBP alone. Sixteen cells feed S as one
@@ -52,8 +53,8 @@ vpd1 pd1_drive 0 pwl(0 0 {tenable} 0 {tenable+0.2n} {dvdd})
 vfast1 fast1_drive 0 pwl(0 0 {tenable} 0 {tenable+0.2n} {dvdd} {tenable+tfast} {dvdd} {tenable+tfast+0.2n} 0)
 vpd2 pd2_drive 0 {dvdd}
 vfast2 fast2_drive 0 pwl(0 {dvdd} {thold+tfast} {dvdd} {thold+tfast+0.2n} 0)
-vfast3 fast3_drive 0 pwl(0 {dvdd} {tramp+tfast_ramp} {dvdd} {tramp+tfast_ramp+0.2n} 0)
-vfast4 fast4_drive 0 pwl(0 {dvdd} {tramp_fast+tfast_ramp} {dvdd} {tramp_fast+tfast_ramp+0.2n} 0)
+vfast3 fast3_drive 0 pwl(0 {dvdd} {tfast_ramp} {dvdd} {tfast_ramp+0.2n} 0)
+vfast4 fast4_drive 0 pwl(0 {dvdd} {tfast_ramp} {dvdd} {tfast_ramp+0.2n} 0)
 rpd1 pd1_drive pd_n1 2k
 rpd2 pd2_drive pd_n2 2k
 rpd3 pd2_drive pd_n3 2k
@@ -114,16 +115,16 @@ save v(dvdd) vavdd1#branch vibota1#branch vibiv1#branch
 + v.xload1.vdivout#branch v.xload1.vibota#branch v.xload1.vibiv#branch
 + v(vbp1) v(vbc1) v(xdut1.iref_gate) v(xdut1.ioff_gate) v(xload1.div) v(xdut2.sense_n)
 * uic: the ramps start from a dead circuit and instance 2 from its forced state
-tran 20n 23u uic
+tran 20n 24u uic
 let failed = 0
 let dvdd_level = v(dvdd)[0]
 
 * START TIMES
 * t0 is enable (1), the release of the forced state (2) or the ramp's end (3, 4); the lines count only until fast
-* falls, and the first trim follows bias_ok by 2.28 us (synchroniser and PRESET).
+* falls, and the first trim follows bias_ok by 3.58 us (two synchroniser clocks and 20 of PRESET).
 compose start_at values 1e-6 1e-6 10e-6 1e-6
-compose fast_at values 7e-6 7e-6 19e-6 10e-6
-let trim_delay = 2.28e-6
+compose fast_at values 7e-6 7e-6 21e-6 21e-6
+let trim_delay = 3.58e-6
 let start_us = vector(4)
 let ok_us = vector(4)
 let lines_us = vector(4)
@@ -154,7 +155,7 @@ foreach inst 1 2 3 4
   let tf = fast_at[$inst - 1]
 
   * CORE
-  meas tran core_fin avg core$inst from=22u to=23u
+  meas tran core_fin avg core$inst from=23u to=24u
   let err = abs(core$inst / core_fin - 1) * (time gt t0)
   meas tran err_max max err
   let t_core = -1
@@ -177,7 +178,7 @@ foreach inst 1 2 3 4
   let t_lines = t0
   let missing = 0
   foreach line cells sinkref sinkoff vcm vcmc vtrim vdivg
-    meas tran line_fin avg $line$inst from=22u to=23u
+    meas tran line_fin avg $line$inst from=23u to=24u
     let err = abs($line$inst / line_fin - 1) * (time gt t0) * (time lt tf)
     meas tran err_max max err
     let t_line = -1
@@ -280,20 +281,20 @@ meas tran ofg_after find v(xdut1.ioff_gate) at=7.5u
 let ped_ioff = abs(ofg_after - ofg_before)
 
 * END VALUES, INSTANCE 1
-meas tran vbp_end avg v(vbp1) from=22u to=23u
-meas tran vbc_end avg v(vbc1) from=22u to=23u
-meas tran vtrim_end avg v(vtrim1) from=22u to=23u
-meas tran vdivg_end avg v(vdivg1) from=22u to=23u
-meas tran div_end avg v(xload1.div) from=22u to=23u
-meas tran vcm_end avg v(vcm1) from=22u to=23u
-meas tran vcmc_end avg v(vcmc1) from=22u to=23u
-meas tran iref_end avg i(v.xload1.vcal) from=22u to=23u
-meas tran ioff_end avg i(v.xload1.vsum) from=22u to=23u
-meas tran cell_end avg i(v.xload1.vdivout) from=22u to=23u
-meas tran cells_end avg i(v.xload1.vs) from=22u to=23u
-meas tran avdd_end avg i(vavdd1) from=22u to=23u
-meas tran ibota_end avg i(v.xload1.vibota) from=22u to=23u
-meas tran ibiv_end avg i(v.xload1.vibiv) from=22u to=23u
+meas tran vbp_end avg v(vbp1) from=23u to=24u
+meas tran vbc_end avg v(vbc1) from=23u to=24u
+meas tran vtrim_end avg v(vtrim1) from=23u to=24u
+meas tran vdivg_end avg v(vdivg1) from=23u to=24u
+meas tran div_end avg v(xload1.div) from=23u to=24u
+meas tran vcm_end avg v(vcm1) from=23u to=24u
+meas tran vcmc_end avg v(vcmc1) from=23u to=24u
+meas tran iref_end avg i(v.xload1.vcal) from=23u to=24u
+meas tran ioff_end avg i(v.xload1.vsum) from=23u to=24u
+meas tran cell_end avg i(v.xload1.vdivout) from=23u to=24u
+meas tran cells_end avg i(v.xload1.vs) from=23u to=24u
+meas tran avdd_end avg i(vavdd1) from=23u to=24u
+meas tran ibota_end avg i(v.xload1.vibota) from=23u to=24u
+meas tran ibiv_end avg i(v.xload1.vibiv) from=23u to=24u
 
 if failed eq 0
   * the row's figure: enable and both ramps; the forced state is printed beside it

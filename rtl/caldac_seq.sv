@@ -3,7 +3,7 @@ module caldac_seq #(
     parameter int CELLS         = 17,
     parameter int SPARE         = 16,
     parameter int FEEDER        = 15,
-    parameter int PRESET_CLOCKS = 12,
+    parameter int PRESET_CLOCKS = 20,
     parameter int BURST_SLOT    = 6,
     parameter int ROTATE_SLOT   = 8,
     // Every rotation phase uses the wide loop. Switching the OTA to its narrow
@@ -38,7 +38,7 @@ module caldac_seq #(
 
     // SEQUENCE STATE
     state_t      state, state_next;
-    logic [3:0]  phase, phase_next;
+    logic [4:0]  phase, phase_next;
     logic [4:0]  slot, slot_next;
     logic        backward, backward_next;
     logic [14:0] lfsr, lfsr_next;
@@ -92,10 +92,10 @@ module caldac_seq #(
             // first phase skips the cleared synchroniser, and phase 1 waits for low.
             START:
                 if (phase == 0)
-                    phase_next = 4'd1;
+                    phase_next = 5'd1;
                 else if (phase == 1) begin
                     if (!bias_ok_sync[1])
-                        phase_next = 4'd2;
+                        phase_next = 5'd2;
                 end else if (bias_ok_sync[1]) begin
                     state_next = PRESET;
                     phase_next = '0;
@@ -107,7 +107,7 @@ module caldac_seq #(
                     phase_next = '0;
                     slot_next  = '0;
                 end else
-                    phase_next = phase + 4'd1;
+                    phase_next = phase + 5'd1;
 
             BURST:
                 if (phase == BURST_SLOT - 1) begin
@@ -120,7 +120,7 @@ module caldac_seq #(
                     end else
                         slot_next = slot + 5'd1;
                 end else
-                    phase_next = phase + 4'd1;
+                    phase_next = phase + 5'd1;
 
             ROTATE:
                 if (phase == ROTATE_SLOT - 1) begin
@@ -132,7 +132,7 @@ module caldac_seq #(
                     end else
                         slot_next = backward ? slot - 5'd1 : slot + 5'd1;
                 end else
-                    phase_next = phase + 4'd1;
+                    phase_next = phase + 5'd1;
 
             default:
                 state_next = OFF;
@@ -165,7 +165,7 @@ module caldac_seq #(
     logic [7:0]       lsb_next;
     logic [11:0]      code_applied, applied_next;
     logic             in_slot, tracking;
-    logic [3:0]       last_phase;
+    logic [4:0]       last_phase;
     logic [4:0]       cal_cell;
     logic [CELLS-1:0] on_d, cal_d, div_d, trk_d;
     logic             pd_n_d, fast_d, preset_d, wide_d, ready_d;
@@ -190,7 +190,7 @@ module caldac_seq #(
     );
 
     always_comb begin
-        last_phase = state_next == BURST ? 4'(BURST_SLOT - 1) : 4'(ROTATE_SLOT - 1);
+        last_phase = state_next == BURST ? 5'(BURST_SLOT - 1) : 5'(ROTATE_SLOT - 1);
         tracking   = in_slot && phase_next != 0 && phase_next != last_phase;
 
         if (in_slot)
