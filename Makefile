@@ -8,7 +8,7 @@ CELLS_V  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 TYP_LIB  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 export TMPDIR ?= /tmp
 
-.PHONY: all build rtl logic-power logic-spice shell test sim signoff reltol-check crossed clean
+.PHONY: all build rtl logic-power logic-spice shell nodesets test sim signoff reltol-check crossed clean
 
 all: build
 	signoff sim signoff/caldac.toml top --corner tt
@@ -50,6 +50,11 @@ shell: benches/seq_shell.spice
 
 benches/seq_shell.spice: benches/gen_seq_shell.py
 	$(PYTHON) $<
+
+# PM_CAL NODESETS
+# Rewrites the nodeset section of benches/pm_cal.sp from the block netlists after a block changes.
+nodesets:
+	$(PYTHON) benches/gen_pm_cal_nodesets.py
 
 # CHECKS
 # The enable test also runs on the synthesised netlist.

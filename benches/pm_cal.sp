@@ -163,7 +163,8 @@ xblock AVDD DVDD 0 pd_n preset wide IB_OTA CAL VCMC VTRIM0 CALG caldac_calota
 + ns269=0 ns270=0 ns271=0 ns272=0 ns273=0 ns274=0 ns275=0 ns276=0 ns277=0 ns278=0 ns279=0
 + ns280=0 ns281=0 ns282=0 ns283=0 ns284=0 ns285=0 ns286=0 ns287=0 ns288=0 ns289=0 ns290=0
 + ns291=0 ns292=0 ns293=0 ns294=0 ns295=0 ns296=0 ns297=0 ns298=0 ns299=0 ns300=0 ns301=0
-+ ns302=0 ns303=0 ns304=0 ns305=0 ns306=0 ns307=0 ns308=0 ns309=0
++ ns302=0 ns303=0 ns304=0 ns305=0 ns306=0 ns307=0 ns308=0 ns309=0 ns310=0 ns311=0 ns312=0
++ ns313=0 ns314=0 ns315=0 ns316=0 ns317=0 ns318=0 ns319=0 ns320=0 ns321=0 ns322=0
 .if (ns_on == 1)
 .nodeset v(bias_ok)={ns1} v(cal)={ns2} v(cal1)={ns3} v(cal10)={ns4} v(cal11)={ns5}
 + v(cal12)={ns6} v(cal13)={ns7} v(cal14)={ns8} v(cal15)={ns9} v(cal2)={ns10} v(cal3)={ns11}
@@ -225,42 +226,46 @@ xblock AVDD DVDD 0 pd_n preset wide IB_OTA CAL VCMC VTRIM0 CALG caldac_calota
 + v(xarray.xcell9.mid)={ns182} v(xarray.xcell9.on_h)={ns183} v(xarray.xcell9.on_n)={ns184}
 + v(xarray.xcell9.xshcal.inb)={ns185} v(xarray.xcell9.xshon.inb)={ns186}
 + v(xarray.xshdiv15.inb)={ns187} v(xarray.xshdiv16.inb)={ns188} v(xbias.amp_mirror)={ns189}
-+ v(xbias.amp_out)={ns190} v(xbias.amp_tail)={ns191} v(xbias.buf_mirror)={ns192}
-+ v(xbias.buf_out)={ns193} v(xbias.buf_tail)={ns194} v(xbias.cm_mirror)={ns195}
-+ v(xbias.cm_out)={ns196} v(xbias.cm_tail)={ns197} v(xbias.core_a)={ns198}
-+ v(xbias.core_b)={ns199} v(xbias.core_e)={ns200} v(xbias.div_boost)={ns201}
-+ v(xbias.div_gate)={ns202} v(xbias.div_mid)={ns203} v(xbias.div_ref)={ns204}
-+ v(xbias.div_top)={ns205} v(xbias.fast_h)={ns206} v(xbias.fast_n)={ns207}
-+ v(xbias.ioff_core)={ns208} v(xbias.ioff_ds)={ns209} v(xbias.ioff_dx)={ns210}
-+ v(xbias.ioff_gate)={ns211} v(xbias.ioff_s)={ns212} v(xbias.ioff_x)={ns213}
-+ v(xbias.iref_core)={ns214} v(xbias.iref_ds)={ns215} v(xbias.iref_dx)={ns216}
-+ v(xbias.iref_gate)={ns217} v(xbias.iref_s)={ns218} v(xbias.iref_x)={ns219}
-+ v(xbias.ngate)={ns220} v(xbias.off_h)={ns221} v(xbias.ok_delay)={ns222} v(xbias.ok_h)={ns223}
-+ v(xbias.okb_h)={ns224} v(xbias.on_h)={ns225} v(xbias.pgate)={ns226} v(xbias.run)={ns227}
-+ v(xbias.run_mid)={ns228} v(xbias.sense)={ns229} v(xbias.sense_n)={ns230}
-+ v(xbias.supply)={ns231} v(xbias.trim_mid)={ns232} v(xbias.trim_s)={ns233}
-+ v(xbias.trim_x)={ns234} v(xbias.vbc_src)={ns235} v(xbias.vbp_core)={ns236}
-+ v(xbias.vcm_ref)={ns237} v(xbias.vcmc_ref)={ns238} v(xbias.vcn)={ns239}
-+ v(xbias.vcn_src)={ns240} v(xbias.xokdown.nb)={ns241} v(xbias.xokdown.nt)={ns242}
-+ v(xbias.xshfast.inb)={ns243} v(xbias.xshpd.inb)={ns244} v(xdiv.mid0)={ns245}
-+ v(xdiv.mid1)={ns246} v(xdiv.mid2)={ns247} v(xdiv.mid3)={ns248} v(xdiv.mid4)={ns249}
-+ v(xdiv.mid5)={ns250} v(xdiv.mid6)={ns251} v(xdiv.mid7)={ns252} v(xdiv.midt)={ns253}
-+ v(xdiv.out0)={ns254} v(xdiv.out1)={ns255} v(xdiv.out2)={ns256} v(xdiv.out3)={ns257}
-+ v(xdiv.out4)={ns258} v(xdiv.out5)={ns259} v(xdiv.out6)={ns260} v(xdiv.out7)={ns261}
-+ v(xdiv.outt)={ns262} v(xdiv.sel0)={ns263} v(xdiv.sel0_n)={ns264} v(xdiv.sel1)={ns265}
-+ v(xdiv.sel1_n)={ns266} v(xdiv.sel2)={ns267} v(xdiv.sel2_n)={ns268} v(xdiv.sel3)={ns269}
-+ v(xdiv.sel3_n)={ns270} v(xdiv.sel4)={ns271} v(xdiv.sel4_n)={ns272} v(xdiv.sel5)={ns273}
-+ v(xdiv.sel5_n)={ns274} v(xdiv.sel6)={ns275} v(xdiv.sel6_n)={ns276} v(xdiv.sel7)={ns277}
-+ v(xdiv.sel7_n)={ns278} v(xdiv.xsh0.inb)={ns279} v(xdiv.xsh1.inb)={ns280}
-+ v(xdiv.xsh2.inb)={ns281} v(xdiv.xsh3.inb)={ns282} v(xdiv.xsh4.inb)={ns283}
-+ v(xdiv.xsh5.inb)={ns284} v(xdiv.xsh6.inb)={ns285} v(xdiv.xsh7.inb)={ns286}
-+ v(xiv.xcore.ccn)={ns287} v(xiv.xcore.ccp)={ns288} v(xiv.xcore.gn)={ns289}
-+ v(xiv.xcore.gp)={ns290} v(xiv.xcore.mirror)={ns291} v(xiv.xcore.nab)={ns292}
-+ v(xiv.xcore.nbias)={ns293} v(xiv.xcore.nmid)={ns294} v(xiv.xcore.off)={ns295}
-+ v(xiv.xcore.on)={ns296} v(xiv.xcore.pab)={ns297} v(xiv.xcore.pmid)={ns298}
-+ v(xiv.xcore.tail)={ns299} v(xiv.xcore.xshift.inb)={ns300} v(xota.casmid)={ns301}
-+ v(xota.first)={ns302} v(xota.narrow)={ns303} v(xota.nbias)={ns304} v(xota.off)={ns305}
-+ v(xota.on)={ns306} v(xota.vcas)={ns307} v(xota.xshpd.inb)={ns308} v(xota.zero)={ns309}
++ v(xbias.amp_out)={ns190} v(xbias.amp_tail)={ns191} v(xbias.amp_z)={ns192}
++ v(xbias.avdd_lag)={ns193} v(xbias.buf_mirror)={ns194} v(xbias.buf_out)={ns195}
++ v(xbias.buf_tail)={ns196} v(xbias.cm_mirror)={ns197} v(xbias.cm_out)={ns198}
++ v(xbias.cm_tail)={ns199} v(xbias.core_a)={ns200} v(xbias.core_b)={ns201}
++ v(xbias.core_e)={ns202} v(xbias.core_mid)={ns203} v(xbias.core_ok)={ns204}
++ v(xbias.div_boost)={ns205} v(xbias.div_gate)={ns206} v(xbias.div_mid)={ns207}
++ v(xbias.div_ref)={ns208} v(xbias.div_top)={ns209} v(xbias.fast_h)={ns210}
++ v(xbias.fast_n)={ns211} v(xbias.ioff_core)={ns212} v(xbias.ioff_ds)={ns213}
++ v(xbias.ioff_dx)={ns214} v(xbias.ioff_gate)={ns215} v(xbias.ioff_s)={ns216}
++ v(xbias.ioff_x)={ns217} v(xbias.iref_core)={ns218} v(xbias.iref_ds)={ns219}
++ v(xbias.iref_dx)={ns220} v(xbias.iref_gate)={ns221} v(xbias.iref_s)={ns222}
++ v(xbias.iref_x)={ns223} v(xbias.ngate)={ns224} v(xbias.off_h)={ns225}
++ v(xbias.ok_delay)={ns226} v(xbias.ok_h)={ns227} v(xbias.okb_h)={ns228} v(xbias.on_h)={ns229}
++ v(xbias.pgate)={ns230} v(xbias.ptat)={ns231} v(xbias.ptat_cmp)={ns232} v(xbias.ptat_n)={ns233}
++ v(xbias.ptat_ref)={ns234} v(xbias.ptat_tail)={ns235} v(xbias.ramp)={ns236}
++ v(xbias.run)={ns237} v(xbias.run_mid)={ns238} v(xbias.run_mid2)={ns239} v(xbias.run_n)={ns240}
++ v(xbias.sense)={ns241} v(xbias.sense_n)={ns242} v(xbias.steady)={ns243}
++ v(xbias.supply)={ns244} v(xbias.trim_mid)={ns245} v(xbias.trim_s)={ns246}
++ v(xbias.trim_x)={ns247} v(xbias.vbc_src)={ns248} v(xbias.vbp_core)={ns249}
++ v(xbias.vcm_ref)={ns250} v(xbias.vcmc_ref)={ns251} v(xbias.vcn)={ns252}
++ v(xbias.vcn_src)={ns253} v(xbias.xokdown.nb)={ns254} v(xbias.xokdown.nt)={ns255}
++ v(xbias.xshfast.inb)={ns256} v(xbias.xshpd.inb)={ns257} v(xdiv.mid0)={ns258}
++ v(xdiv.mid1)={ns259} v(xdiv.mid2)={ns260} v(xdiv.mid3)={ns261} v(xdiv.mid4)={ns262}
++ v(xdiv.mid5)={ns263} v(xdiv.mid6)={ns264} v(xdiv.mid7)={ns265} v(xdiv.midt)={ns266}
++ v(xdiv.out0)={ns267} v(xdiv.out1)={ns268} v(xdiv.out2)={ns269} v(xdiv.out3)={ns270}
++ v(xdiv.out4)={ns271} v(xdiv.out5)={ns272} v(xdiv.out6)={ns273} v(xdiv.out7)={ns274}
++ v(xdiv.outt)={ns275} v(xdiv.sel0)={ns276} v(xdiv.sel0_n)={ns277} v(xdiv.sel1)={ns278}
++ v(xdiv.sel1_n)={ns279} v(xdiv.sel2)={ns280} v(xdiv.sel2_n)={ns281} v(xdiv.sel3)={ns282}
++ v(xdiv.sel3_n)={ns283} v(xdiv.sel4)={ns284} v(xdiv.sel4_n)={ns285} v(xdiv.sel5)={ns286}
++ v(xdiv.sel5_n)={ns287} v(xdiv.sel6)={ns288} v(xdiv.sel6_n)={ns289} v(xdiv.sel7)={ns290}
++ v(xdiv.sel7_n)={ns291} v(xdiv.xsh0.inb)={ns292} v(xdiv.xsh1.inb)={ns293}
++ v(xdiv.xsh2.inb)={ns294} v(xdiv.xsh3.inb)={ns295} v(xdiv.xsh4.inb)={ns296}
++ v(xdiv.xsh5.inb)={ns297} v(xdiv.xsh6.inb)={ns298} v(xdiv.xsh7.inb)={ns299}
++ v(xiv.xcore.ccn)={ns300} v(xiv.xcore.ccp)={ns301} v(xiv.xcore.gn)={ns302}
++ v(xiv.xcore.gp)={ns303} v(xiv.xcore.mirror)={ns304} v(xiv.xcore.nab)={ns305}
++ v(xiv.xcore.nbias)={ns306} v(xiv.xcore.nmid)={ns307} v(xiv.xcore.off)={ns308}
++ v(xiv.xcore.on)={ns309} v(xiv.xcore.pab)={ns310} v(xiv.xcore.pmid)={ns311}
++ v(xiv.xcore.tail)={ns312} v(xiv.xcore.xshift.inb)={ns313} v(xota.casmid)={ns314}
++ v(xota.first)={ns315} v(xota.narrow)={ns316} v(xota.nbias)={ns317} v(xota.off)={ns318}
++ v(xota.on)={ns319} v(xota.vcas)={ns320} v(xota.xshpd.inb)={ns321} v(xota.zero)={ns322}
 .endif
 * END OF NODESETS
 
@@ -329,25 +334,26 @@ foreach net bias_ok cal cal1 cal10 cal11 cal12 cal13 cal14 cal15 cal2 cal3 cal4 
 + xarray.xcell8.on_n xarray.xcell8.xshcal.inb xarray.xcell8.xshon.inb xarray.xcell9.cal_h
 + xarray.xcell9.cal_n xarray.xcell9.drain xarray.xcell9.mid xarray.xcell9.on_h
 + xarray.xcell9.on_n xarray.xcell9.xshcal.inb xarray.xcell9.xshon.inb xarray.xshdiv15.inb
-+ xarray.xshdiv16.inb xbias.amp_mirror xbias.amp_out xbias.amp_tail xbias.buf_mirror
-+ xbias.buf_out xbias.buf_tail xbias.cm_mirror xbias.cm_out xbias.cm_tail xbias.core_a
-+ xbias.core_b xbias.core_e xbias.div_boost xbias.div_gate xbias.div_mid xbias.div_ref
-+ xbias.div_top xbias.fast_h xbias.fast_n xbias.ioff_core xbias.ioff_ds xbias.ioff_dx
-+ xbias.ioff_gate xbias.ioff_s xbias.ioff_x xbias.iref_core xbias.iref_ds xbias.iref_dx
-+ xbias.iref_gate xbias.iref_s xbias.iref_x xbias.ngate xbias.off_h xbias.ok_delay xbias.ok_h
-+ xbias.okb_h xbias.on_h xbias.pgate xbias.run xbias.run_mid xbias.sense xbias.sense_n
-+ xbias.supply xbias.trim_mid xbias.trim_s xbias.trim_x xbias.vbc_src xbias.vbp_core
-+ xbias.vcm_ref xbias.vcmc_ref xbias.vcn xbias.vcn_src xbias.xokdown.nb xbias.xokdown.nt
-+ xbias.xshfast.inb xbias.xshpd.inb xdiv.mid0 xdiv.mid1 xdiv.mid2 xdiv.mid3 xdiv.mid4 xdiv.mid5
-+ xdiv.mid6 xdiv.mid7 xdiv.midt xdiv.out0 xdiv.out1 xdiv.out2 xdiv.out3 xdiv.out4 xdiv.out5
-+ xdiv.out6 xdiv.out7 xdiv.outt xdiv.sel0 xdiv.sel0_n xdiv.sel1 xdiv.sel1_n xdiv.sel2
-+ xdiv.sel2_n xdiv.sel3 xdiv.sel3_n xdiv.sel4 xdiv.sel4_n xdiv.sel5 xdiv.sel5_n xdiv.sel6
-+ xdiv.sel6_n xdiv.sel7 xdiv.sel7_n xdiv.xsh0.inb xdiv.xsh1.inb xdiv.xsh2.inb xdiv.xsh3.inb
-+ xdiv.xsh4.inb xdiv.xsh5.inb xdiv.xsh6.inb xdiv.xsh7.inb xiv.xcore.ccn xiv.xcore.ccp
-+ xiv.xcore.gn xiv.xcore.gp xiv.xcore.mirror xiv.xcore.nab xiv.xcore.nbias xiv.xcore.nmid
-+ xiv.xcore.off xiv.xcore.on xiv.xcore.pab xiv.xcore.pmid xiv.xcore.tail xiv.xcore.xshift.inb
-+ xota.casmid xota.first xota.narrow xota.nbias xota.off xota.on xota.vcas xota.xshpd.inb
-+ xota.zero
++ xarray.xshdiv16.inb xbias.amp_mirror xbias.amp_out xbias.amp_tail xbias.amp_z xbias.avdd_lag
++ xbias.buf_mirror xbias.buf_out xbias.buf_tail xbias.cm_mirror xbias.cm_out xbias.cm_tail
++ xbias.core_a xbias.core_b xbias.core_e xbias.core_mid xbias.core_ok xbias.div_boost
++ xbias.div_gate xbias.div_mid xbias.div_ref xbias.div_top xbias.fast_h xbias.fast_n
++ xbias.ioff_core xbias.ioff_ds xbias.ioff_dx xbias.ioff_gate xbias.ioff_s xbias.ioff_x
++ xbias.iref_core xbias.iref_ds xbias.iref_dx xbias.iref_gate xbias.iref_s xbias.iref_x
++ xbias.ngate xbias.off_h xbias.ok_delay xbias.ok_h xbias.okb_h xbias.on_h xbias.pgate
++ xbias.ptat xbias.ptat_cmp xbias.ptat_n xbias.ptat_ref xbias.ptat_tail xbias.ramp xbias.run
++ xbias.run_mid xbias.run_mid2 xbias.run_n xbias.sense xbias.sense_n xbias.steady xbias.supply
++ xbias.trim_mid xbias.trim_s xbias.trim_x xbias.vbc_src xbias.vbp_core xbias.vcm_ref
++ xbias.vcmc_ref xbias.vcn xbias.vcn_src xbias.xokdown.nb xbias.xokdown.nt xbias.xshfast.inb
++ xbias.xshpd.inb xdiv.mid0 xdiv.mid1 xdiv.mid2 xdiv.mid3 xdiv.mid4 xdiv.mid5 xdiv.mid6
++ xdiv.mid7 xdiv.midt xdiv.out0 xdiv.out1 xdiv.out2 xdiv.out3 xdiv.out4 xdiv.out5 xdiv.out6
++ xdiv.out7 xdiv.outt xdiv.sel0 xdiv.sel0_n xdiv.sel1 xdiv.sel1_n xdiv.sel2 xdiv.sel2_n
++ xdiv.sel3 xdiv.sel3_n xdiv.sel4 xdiv.sel4_n xdiv.sel5 xdiv.sel5_n xdiv.sel6 xdiv.sel6_n
++ xdiv.sel7 xdiv.sel7_n xdiv.xsh0.inb xdiv.xsh1.inb xdiv.xsh2.inb xdiv.xsh3.inb xdiv.xsh4.inb
++ xdiv.xsh5.inb xdiv.xsh6.inb xdiv.xsh7.inb xiv.xcore.ccn xiv.xcore.ccp xiv.xcore.gn
++ xiv.xcore.gp xiv.xcore.mirror xiv.xcore.nab xiv.xcore.nbias xiv.xcore.nmid xiv.xcore.off
++ xiv.xcore.on xiv.xcore.pab xiv.xcore.pmid xiv.xcore.tail xiv.xcore.xshift.inb xota.casmid
++ xota.first xota.narrow xota.nbias xota.off xota.on xota.vcas xota.xshpd.inb xota.zero
 * END OF NODESET NETS
   let index = index + 1
   let value = v($net)

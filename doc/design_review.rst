@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who read only the
 specification, the locked limits and the plan and worked concrete cases through it by hand.
 A second reading of the plan added C1 and C2, the plan's second revision added R11 to R15, and
-runs of the converter added C3 to C5. The review of the landed converter added C6 to C12, and
-a reading of the plan's answer to it added V1 to V5. Each row below names the failing case, how
-much it matters, what the design does about it and the run that exercises it.
+runs of the converter added C3 to C5. The review of the landed converter found C6 to C12, and
+a reading of the plan's answer to it found V1 to V5. C6 to C8, C11, C12 and V1 to V3 are in the
+table, and the others follow with the work that answers them. Each row below names the failing
+case, how much it matters, what the design does about it and the run that exercises it.
 
 .. list-table::
    :header-rows: 1
@@ -189,3 +190,49 @@ much it matters, what the design does about it and the run that exercises it.
        latch is not cleared, so ``gclk`` never shows an edge that CLK did not make.
      - ``tb/seq_enable_tb.sv`` (every output and the synchroniser read right after EN falls and
        three clocks later, and no ``gclk`` edge while EN is low)
+   * - C6
+     - After an AVDD ramp with EN high, bias_ok rose 0.06 us after the end of a 10 us ramp at tt
+       and 1.41 us before it at ff_hot, while the slowest line settled up to 5.2 us after the
+       end, so the first burst cells were trimmed on moving lines. The startup bench held only
+       the enable case to the first trim, and VDIVG in no case.
+     - loses wake and function after a supply ramp
+     - ``run`` waits for a ramp detector (AVDD against a 3.6 us lagged copy), so bias_ok waits
+       for AVDD to stop rising. Every line, VDIVG and VTRIM0 are held within 0.02% at the first
+       trim in every instance.
+     - startup bench (10 us and 1 us ramps, every corner)
+   * - C7
+     - The core has a DC state near 39% of I_B in which R1 carries almost nothing. The start-up
+       sensed a mirror copy, which carries 0.97 uA there, so it had already let go.
+     - blocks start-up on silicon
+     - A 2:1 pMOS pair compares the two ends of R1 (about 25 mV of built-in offset against 46 to
+       65 mV in the true state). The kick runs until both the mirror and R1 read a running core.
+       A 40 kOhm zero in the core's compensation stops the ringing that the longer kick caused.
+     - startup bench (core held in the false state for 1 us and released, every corner; the
+       first-cut start-up fails its detector check)
+   * - C8
+     - Every ff_hot spread sample stopped in its operating point in power-down, so cal_spread
+       had no figure at ff_hot. Newton failed on the 17 held gates, which float in power-down,
+       and the transient fallback then met the bias_ok down shifter with no state at low AVDD.
+     - blocks cal_spread at ff_hot
+     - Every trk is high in OFF and the OTA ties CALG to AVDD in power-down, so no held gate
+       floats. The down shifter's latch is set while the AVDD side is low, and power-down pulls
+       VCM, VCMC, the core amplifier's tail and the VDIVG follower's source to VSS. Because the
+       co-simulated sequencer holds its outputs low in the operating point, the bench still sees
+       open hold switches there and may fall back to a transient operating point
+       (doc/notes/ff-hot-operating-point.md).
+     - spread bench at ff_hot, three samples
+   * - V2
+     - With DVDD up and AVDD absent the bias_ok down shifter kept its power-up state, so bias_ok
+       could start high and let the sequencer burst on a dead bias. The bench read bias_ok's
+       last rise and could not see it.
+     - blocks wake and function after a supply ramp
+     - A minimum hv pMOS sets the latch whenever the AVDD-side level is low. The ramp instances
+       start with the latch forced high and fail on any bias_ok before the core has settled.
+     - startup bench (ramp instances, bias_ok's first rise)
+   * - V3
+     - A bias_ok that waited for every line came near 3 us after EN, over the wake budget.
+     - loses wake margin
+     - bias_ok waits for the core and a steady supply (390 kOhm delay, 1.7 to 2.6 us after EN).
+       The VDIVG boost holds until bias_ok and PRESET lasts 20 clocks, so VDIVG and the lines
+       are within 0.02% at the first trim, 3.58 us after bias_ok (doc/notes/vdivg-start.md).
+     - startup bench (bias_ok and every line against the first trim), top bench (wake)

@@ -23,16 +23,16 @@ mirror copy cannot tell that state from the true one, so the kick runs until two
   false state.
 
 Two long pMOS lift the amplifier output while `sense` is low (about 5 uA) or `ptat` is low
-(about 1.5 uA, more than the amplifier sinks at 39% of I_B). `sense_n`, low once both are high,
-also releases the VDIVG boost (vdivg-start.md).
+(about 1.5 uA, more than the amplifier sinks at 39% of I_B). The VDIVG boost is released by
+bias_ok (`okb_h`), as described below and in vdivg-start.md.
 
 ## bias_ok
 
 `run` is high when the core runs (`sense` and `ptat`), AVDD is above about 2.7 V (`supply`) and
 AVDD is not rising (`steady`). bias_ok follows `run` through 390 kOhm and 8.9 pF, an inverter and
 the down shifter. The delay only has to cover the core's settling to 0.02%, because the lines,
-VDIVG and VTRIM0 need only be within 0.02% at the first trim, which the sequencer makes 2.28 us
-after bias_ok (two synchroniser clocks and the 12 clocks of PRESET).
+VDIVG and VTRIM0 need only be within 0.02% at the first trim, which the sequencer makes 3.58 us
+after bias_ok (two synchroniser clocks and the 20 clocks of PRESET).
 
 `steady` comes from a ramp detector. avdd_lag follows AVDD through 2.5 MOhm and 1.44 pF (3.6 us),
 and a pMOS from AVDD with its gate on avdd_lag pulls `ramp` up against 3 MOhm while AVDD runs
@@ -54,59 +54,70 @@ pair's tail and the gain stage), and the startup bench reads 90.4 uA for the bia
 
 `benches/startup.sp` runs four instances of the bias with their loads (16 cells to S as one
 m=16 instance, the divider's feeder cell and divider, the sinks, R_cal, the I-V input and the OTA
-follower input) in one 23 us transient.
+follower input) in one 24 us transient.
 
 | instance | start | fast falls | checks |
 |---|---|---|---|
 | 1 | enable at 1 us, AVDD steady | 6 us after enable | core, bias_ok, lines |
-| 2 | pd_n high from 0, core forced into the false state by `.ic` | at 6 us | core, bias_ok |
-| 3 | AVDD ramp of 10 us, pd_n high, bias_ok latch forced high | 9 us after the ramp | core, bias_ok, lines |
-| 4 | AVDD ramp of 1 us, pd_n high, bias_ok latch forced high | 9 us after the ramp | core, bias_ok, lines |
+| 2 | pd_n high, core held in the false state until 1 us | 6 us after the release | detectors, core, bias_ok |
+| 3 | AVDD ramp of 10 us, pd_n high, bias_ok latch forced high | at 21 us | core, bias_ok, lines |
+| 4 | AVDD ramp of 1 us, pd_n high, bias_ok latch forced high | at 21 us | core, bias_ok, lines |
 
-The false state is forced with the core nodes at 0.47 V, the mirror and amplifier at that current
-and `sense`, `ptat` and the kick already released. It is not held in this bench: the devices'
-inner nodes start at zero, and within 20 ns the core nodes fall to about 0.3 V with both
-detectors still reading a running core, from where the first-cut start-up recovered as well
-(scratch copy at tt). Instance 2 is therefore a start from a scrambled state. Its lines start
-from zero, which no real state does, so they are not checked there.
+In the ramp instances `fast` falls after the first trim of both, because bias_ok comes up to
+12 us after the end of a 1 us ramp, and in the converter `fast` falls only at the end of the
+burst.
 
-The detectors were checked at DC instead, with both core nodes held at 0.47 V by sources in a
-scratch copy of the bias alone. At tt, ss_cold and ff_hot R1 then dropped under 2 mV, `ptat` read
-low and `sense_n` high, so the kick stayed on. The first-cut bias in the same copy read `sense`
-high and `sense_n` low, with the kick released, at all three corners.
+Instance 2 starts with the core nodes at 0.47 V, the mirror and amplifier at the false state's
+current and `sense`, `ptat` and the kick released, and three nMOS switches of the bench hold the
+core nodes at 0.47 V until 1 us. Without the hold the devices' inner nodes, which start at zero,
+pulled the core out of the state within 20 ns, and the first-cut start-up then recovered as well.
+10 ns before the release the start-up must read the core as dead (`sense_n` high, so the kick
+is on), and after it the core must start and settle by the first trim. The first-cut bias fails
+this instance at tt: its `sense_n` reads 0 V in the held state (scratch run of the same bench with
+the first-cut bias). After the release the first-cut core also started, so the state is not a
+stable one in this bench, and the detector check is what tells the two start-ups apart. The
+detectors were also checked at DC, with both core nodes held at 0.47 V by sources in a scratch
+copy of the bias alone: at tt, ss_cold and ff_hot R1 dropped under 2 mV, `ptat` read low and
+`sense_n` high, while the first-cut bias read `sense` high and `sense_n` low at all three
+corners. The lines of instance 2 start from zero, which no real state does, so they are not
+checked there. From the held state the kick runs until R1 carries current, so the core may
+settle after bias_ok there, and is held to the first trim instead.
 
 Each instance must meet every check, or the deck prints no t_start_us:
 
 - the core (I_B x R2 from the core nodes) reaches 1% of final and settles to 0.02% before fast
   falls;
 - bias_ok stays low from 10 ns (the time the `uic` start takes to resolve the latch) until the
-  core has settled, and its first rise comes after that;
+  core has settled (instance 2: until the release), and its first rise comes after that;
 - the cells' current on VBP, the IREF and IOFF currents, VCM, VCMC, VTRIM0 and VDIVG are within
-  0.02% of final before fast falls and by the first trim (bias_ok + 2.28 us).
+  0.02% of final before fast falls and by the first trim (bias_ok + 3.58 us).
 
 t_start_us is the worst of instances 1, 3 and 4, from enable or the ramp's end. The forced state's
-start (t_false_us), bias_ok after enable and after the ramps, the last line after enable and the
-smallest margin of the lines to the first trim are printed beside it.
+start (t_false_us, from the release), bias_ok after enable and after the ramps, the last line
+after enable and the smallest margin of the lines to the first trim are printed beside it.
 
 ## Results
 
-Schematic, `signoff sim` of the startup bench on commit 58b5d44 at the locked corners and with
-`benches/crossed.toml` at the crossed ones. Times are in us after enable (instance 1) or after the
-ramp's end (instances 3 and 4). The core's settling is the last exit from 0.02%.
+Schematic, `signoff sim` of the startup bench of the final circuit (boost until bias_ok, PRESET
+of 20 clocks) at the locked corners. Times are in us after enable (instance 1), after the release
+(instance 2) or after the ramp's end (instances 3 and 4).
 
-| corner | t_start_us | forced state | core settled | bias_ok | last line | bias_ok, 10 us ramp | last line, 10 us ramp | bias_ok, 1 us ramp | last line, 1 us ramp | margin to the first trim |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.90 | 0.78 | 1.33 | 2.09 | 2.73 | 4.70 | 3.57 | 8.32 | 7.64 | 1.64 |
-| ss_cold | 1.15 | 0.83 | 1.47 | 2.60 | 3.89 | 7.12 | 5.48 | 11.02 | 8.93 | 0.99 |
-| ff_hot | 0.79 | 0.71 | 1.56 | 1.68 | 2.65 | 2.56 | 1.70 | 5.65 | 6.62 | 1.31 |
-| ss_cold_high | 0.95 | 0.56 | 1.86 | 2.39 | 2.55 | 8.20 | 6.15 | 12.10 | 8.47 | 2.12 |
-| ff_hot_low | no figure | 0.76 | 1.70 | 1.85 | 4.22 (VDIVG) | 2.18 | 2.36 | 5.28 | 6.91 | -0.10 |
-| ff_passives_wcs | 1.00 | 0.82 | 1.51 | 2.39 | 2.79 | 8.04 | 5.96 | 11.88 | 7.90 | 1.88 |
-| ss_passives_bcs | 0.87 | 0.75 | 1.47 | 1.81 | 2.65 | 2.19 | 3.40 | 5.44 | 7.32 | 0.39 |
+| corner | t_start_us | t_false_us | bias_ok | last line | bias_ok, slower ramp | margin to the first trim | bias current (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.89 | 0.83 | 2.09 | 4.30 | 8.32 | 1.37 | 90.4 |
+| ss_cold | 1.15 | 0.91 | 2.60 | 5.97 | 11.03 | 0.21 | 81.8 |
+| ff_hot | 0.80 | 1.01 | 1.68 | 4.21 | 5.66 | 1.04 | 100.2 |
 
-Before this change the bench read bias_start 1.78, 1.89 and 1.75 us (run I) and bias_ok 3.54 and
-4.39 us after enable at tt and ss_cold (vtrim0-replica.md). In scratch copies the slowest line
-after enable was VTRIM0 at tt and VDIVG at ss_cold and ff_hot.
+The last line after enable is VDIVG at every corner, because its boost holds it low until
+bias_ok (vdivg-start.md). Before this change the bench read bias_start 1.78, 1.89 and 1.75 us
+(run I) and bias_ok 3.54 and 4.39 us after enable at tt and ss_cold (vtrim0-replica.md).
+
+An earlier state of the same circuit (boost released with the core, PRESET of 12 clocks, the
+false state forced without the hold) read bias_ok 2.09, 2.60 and 1.68 us and the last line 2.73,
+3.89 and 2.65 us after enable at tt, ss_cold and ff_hot. The converter failed with it, because
+VDIVG rode up with DIV in the converter and not in this bench (vdivg-start.md). At the crossed
+corners that state passed at ss_cold_high, ff_passives_wcs and ss_passives_bcs and failed at
+ff_hot_low, where VDIVG settled 0.10 us after its first trim.
 
 ## Failures met on the way
 
@@ -134,7 +145,8 @@ unless a corner is named.
   ramp settle 3.57 us after its end.
 - **Holding the VDIVG boost through a ramp pinned VDIVG.** With the boost released by `run`,
   which waits for `steady`, VDIVG sat at 0.24 V until the ramp detector let go and needed
-  1.5 us more. The boost lets go with the core again (`sense_n`).
+  1.5 us more. It was then released with the core (`sense_n`), and is now released by bias_ok
+  with a PRESET long enough for VDIVG to come back (vdivg-start.md).
 - **bias_ok could start high while AVDD was absent** (plan row V2). The old bench read bias_ok's
   last rise, so a bias_ok high from DVDD's power-up passed. The latch is now set while `ok_h` is
   low, and the ramp instances start with it forced high and fail on any bias_ok before the core
@@ -154,7 +166,8 @@ unless a corner is named.
 ## Tolerances and CPU time
 
 The deck runs at reltol 1e-4 with a 20 ns print step, which also caps the time step. The tt deck
-of the run above was rerun by hand with reltol 5e-5.
+of the earlier state (commit 58b5d44) was rerun by hand with reltol 5e-5. The final deck adds the
+hold of instance 2 and 1 us of run, and was not rerun at the halved reltol.
 
 | figure | reltol 1e-4 | reltol 5e-5 |
 |---|---|---|
@@ -172,15 +185,12 @@ took 96 CPU seconds at ss_cold and 99 at ff_hot, run by hand one at a time, agai
 
 ## Open issues
 
-- **VDIVG at ff_hot_low.** At the crossed corner ff_hot_low (ff, 3.0 V, 85 C) VDIVG reaches
-  0.02% 4.22 us after enable, 0.10 us after the first trim, because bias_ok comes early there
-  (1.85 us) and VDIVG is slow at 3.0 V. The bench prints no t_start_us at that corner. In a
-  scratch copy VDIVG rose from zero at about 0.25 V/us into the divider's 25 pF, which points at
-  the follower's drive at 3.0 V. Halving the boost left the time at 4.22 us, and releasing the
-  boost from the delay node instead of `sense_n` made it 4.92 us.
 - **bias_ok window.** bias_ok comes 0.12 us after the core has settled at ff_hot and 0.20 us
   before the 2.8 us that the wake-up budget allows at ss_cold. The RC delay spreads with rppd and
   MIM while the core's settling does not, so a faster core would widen both margins.
+- **VDIVG after the boost.** VDIVG needs 2.2 to 3.4 us after bias_ok to come back from its
+  boost to 0.02%, which sets the PRESET length and costs 1.3 us of wake-up. A VDIVG leg of more
+  current, or a boost that holds VDIVG near its level, would give that time back.
 - **VDIVG at ss_cold.** The follower's gate must sit at 1.95 V plus a body-affected nMOS Vgs, about
   2.95 V, which leaves its mirror no headroom at AVDD = 3.0 V, so DIV reads 1.70 V at ss_cold
   against 1.91 V at tt.

@@ -44,14 +44,21 @@ its latch node. With the latch set while `ok_h` is low (bias-startup.md) and not
 the whole deck of sample 1 reached its transient operating point (0.5 us run, 96 CPU s). It
 still fails in one sample in three (below).
 
-## Why the fallback is no fault of the circuit
+## Held gates in power-down
 
-A held gate is the storage node of a sample-and-hold. It has no DC path in hold by design, and in
-power-down its level does not matter, because PRESET parks every hold node at VTRIM0 after each
-enable. The transient operating point that the spread deck falls back on is the circuit's own
-state after its supplies ramp, and rshunt is the bench's only stand-in. A DC path for the held
-gates in power-down would need a power-down signal in the array, which has none, or the OTA
-driving CALG in power-down together with closed hold switches in OFF. Neither belongs to the bias.
+The held gates now have a DC path in power-down. Every trk is high in OFF and from reset, so each
+hold switch is closed, and a minimum pMOS in the OTA (`xdriveoff`) ties CALG to AVDD while pd_n is
+low, which also turns every trim off. START and PRESET keep every trk high, so the follower moves
+the hold nodes from AVDD to VTRIM0 before the burst.
+
+The benches do not see that path in their operating point. The co-simulated sequencer holds its
+outputs low until its first evaluation, so at t = 0 every trk reads low and the hold switches are
+open, and the held gates see only the open switches' leakage towards CALG at AVDD. With CALG tied
+to AVDD, two of the three ff_hot samples of the first-cut bias converged by gmin or source
+stepping, where none had. A sample that still falls back to the transient operating point does so
+because of the co-simulation's start, not because of a node of the circuit without a DC path.
+With the sequencer's outputs as the logic drives them in OFF, every held gate sits on AVDD through
+a closed switch.
 
 ## Runs with the bias of this change
 

@@ -29,5 +29,33 @@ first slots, and cells 0, 1 and 2 held 1.72946, 1.72947 and 1.72947 V. The boost
 to about 0.3 V and the leg lifts it back in about 2 us.
 
 Releasing the boost at bias_ok itself kicked ngate just as bias_ok rose, and the startup bench then
-saw VCM settle after bias_ok at tt. It now lets go with the core's own `sense_n`, before the delay
-that makes bias_ok.
+saw VCM settle after bias_ok at tt. It was therefore released with the core's own `sense_n`,
+before the delay that makes bias_ok, until the next section.
+
+## Again, with an earlier bias_ok
+
+With the start-up that senses R1 and a bias_ok that waits only for the core, bias_ok came 1.45 us
+earlier at tt, and the burst with it. The top deck then read linearity 0.576 LSB at tt and 0.479
+at ss_cold and printed no wake figure at tt, because the code-0 level after the burst sat 0.52 LSB
+above its level after the first rotation pass.
+
+- A scratch copy of the top deck at tt with the held gates saved showed cells 0 and 1 held 6.0
+  and 7.5 mV away from their trims after the first pass, and every other cell within 0.1 mV. The
+  same copy with the first-cut bias had every cell within 0.2 mV.
+- A 9 us copy with VDIVG, DIV, VBC and the cells' inner nodes saved showed the failure of this
+  note's first section once more. VDIVG had been dragged 2 V above its level, fell at about
+  0.16 V/us and reached it only 6.3 us after enable, while VBP sagged by up to 0.44 mV. The first
+  trim now came at 4.4 us, inside that window. With the first-cut bias it had come at 6.0 us,
+  just after it, which is why the earlier release at `sense_n` had seemed enough.
+- With the boost held until bias_ok (the same copy, `okb_h` on the switch), VDIVG never rose
+  above its level, sat 0.4 to 0.7 V below it until bias_ok and was back within 0.2 mV 2.2 us
+  later. VBP stayed within 10 uV from 3 us after enable. Three whole top decks then read
+  linearity 0.108, 0.134 and 0.144 LSB and wake 22.79, 21.62 and 22.46 us at tt, ss_cold and
+  ff_hot.
+- On its own the startup bench then saw VDIVG reach 0.02% 2.2, 3.4 and 2.5 us after bias_ok at
+  tt, ss_cold and ff_hot, against a first trim 2.28 us after bias_ok. A boost of 8 uA instead
+  of 25 uA came back faster (1.6, 2.8 and 1.9 us) but let VDIVG ride up by 0.56 V at tt and
+  1.0 V at ss_cold in 9 us copies of the top deck.
+
+The boost now holds until bias_ok, and PRESET lasts 20 clocks, so the first trim comes 3.58 us
+after bias_ok. The ngate kick at the release recovers within 0.25 us, long before the first trim.

@@ -43,8 +43,8 @@ of the same size). Main and trim then carry IREF at the cell's own V_DS, as a tr
   the last lines to reach 0.02%. At tt it did so 0.2 us after bias_ok, so the bias_ok delay
   resistor grew from 500 to 676 kOhm, and bias_ok came 3.54 us after enable at tt and 4.39 us at
   ss_cold. That was the wrong remedy: bias_ok only has to wait for the core, while VTRIM0 and the
-  lines must have settled when the first cell is trimmed, which the sequencer does 2.28 us after
-  bias_ok (two synchroniser clocks and the 12 clocks of PRESET). The startup bench now holds the
+  lines must have settled when the first cell is trimmed, which the sequencer did 2.28 us after
+  bias_ok with a PRESET of 12 clocks (3.58 us with the 20 clocks it has now). The startup bench holds the
   core within 0.02% against bias_ok and every line, VDIVG and VTRIM0 within 0.02% against the
   first trim, and the delay is 390 kOhm (bias-startup.md).
 - The startup bench's load on VTRIM0 is the OTA's follower input alone. The 1 pF hold capacitor
