@@ -33,6 +33,26 @@ Every figure meets its row. pm_cal's worst mode is the PRESET follower at each c
 margins per mode are in pm-operating-point.md. Droop was run only at ff_hot_low, the hot corner
 where leakage is largest, and the other three droop runs were stopped to share the cores.
 
+## Start-up and pm_cal of the final circuit
+
+The start-up that senses R1, the VDIVG boost held until bias_ok and the PRESET of 20 clocks
+changed the bias and the first-trim timing, so startup and pm_cal were run again at the four
+crossings (`signoff sim benches/crossed.toml startup pm_cal`, schematic, one run each).
+
+| corner | bias_start (us) | false state (us) | bias_ok (us after enable) | margin to the first trim (us) | pm_cal (deg) |
+|---|---|---|---|---|---|
+| ss_cold_high | 0.95 | 0.96 | 2.39 | 1.75 | 61.4 |
+| ff_hot_low | no figure | | 2.57 | -0.16 | 61.2 |
+| ff_passives_wcs | 1.00 | 1.04 | 2.39 | 1.35 | 60.5 |
+| ss_passives_bcs | 0.87 | 0.86 | 1.81 | 1.34 | 60.5 |
+
+At ff_hot_low (ff, 3.0 V, 85 C) VDIVG comes back from its boost to 0.02% 3.74 us after bias_ok,
+0.16 us after the first trim, in the enable instance and in both ramps, so the bench prints no
+bias_start there. The follower that drives the VDIVG replica has the least headroom at 3.0 V, and
+85 C slows it further. The case is listed in `signoff/pending` (crossed-startup-vdivg). The top
+bench was not run at this corner, so it is not known whether the late 0.16 us moves a trim. pm_iv
+and droop were not run again, because neither the I-V stage nor the cell changed.
+
 ## pm_cal at ss_cold_high
 
 The landed pm_cal printed no figure at ss_cold_high. Its operating point failed Newton, gmin and
