@@ -89,3 +89,20 @@ samples at ff_hot.
 At ff_hot the noise deck's transient operating point left OUT at 1.593 V against 1.499 V at tt.
 Its held gates are tied to CALG through 1 TOhm, which the fallback's 10 us cannot settle, so that
 point is not the DC one. The noise deck is not part of the bias, and this is recorded here only.
+
+## Runs with the held gates on CALG
+
+Schematic, whole `signoff sim` runs of the spread bench at ff_hot, three samples each.
+
+| circuit | sample 1 | sample 2 | sample 3 |
+|---|---|---|---|
+| first-cut bias, trk high in OFF and CALG on AVDD | source stepping, 0.0508 to 0.0543 % over the three samples | transient operating point | gmin stepping |
+| bias of this change, trk high in OFF and CALG on AVDD, PRESET 12 | transient operating point, 0.0200 to 0.0212 % over the three samples | source stepping | source stepping |
+| final circuit (VDIVG boost until bias_ok, PRESET 20) | transient operating point stops, timestep too small | 0.0195 % | 0.0196 % |
+
+In the final circuit sample 1's transient operating point stopped after singular-matrix warnings at
+the bias_ok down shifter and at an inner node of the I-V stage's R_f, the same nodes at which the
+second row's sample 3 had stopped without the bias's power-down pull-downs. A copy of that deck
+with a nodeset of AVDD on every held gate failed in the same way, so the start for the held gates
+alone does not settle it. The row keeps its place in `signoff/pending` until the operating point
+of every sample converges. The ss_cold samples of the final circuit read 0.017 to 0.021 %.
