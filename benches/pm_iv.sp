@@ -113,10 +113,11 @@ vprobe INM S dc 0 ac 0
 iprobe 0 INM dc 0 ac 0
 
 .control
-* Should Newton fail, the default transient operating point starts from a step and can leave
-* the bias core in its false state near 40% of I_B. A 5 us supply ramp reaches the true state,
-* as the start-up does.
-optran 0 1 1 50n 20u 5u
+* Every code's operating point comes from a 5 us supply ramp, as the start-up meets it. The
+* default transient operating point starts from a step and can leave the bias core in its false
+* state near 40% of I_B, and gmin stepping from the previous code's point found OUT at 0 V at
+* code 2047 at tt with the bias that senses R1.
+optran 0 0 0 50n 20u 5u
 
 let dvdd_v = @vhigh[dc]
 let pm_worst = 360
