@@ -113,11 +113,10 @@ vprobe INM S dc 0 ac 0
 iprobe 0 INM dc 0 ac 0
 
 .control
-* Every code's operating point comes from a 5 us supply ramp, as the start-up meets it. The
-* default transient operating point starts from a step and can leave the bias core in its false
-* state near 40% of I_B, and gmin stepping from the previous code's point found OUT at 0 V at
-* code 2047 at tt with the bias that senses R1.
-optran 0 0 0 50n 20u 5u
+* Should Newton fail, the default transient operating point starts from a step and can leave
+* the bias core in its false state near 40% of I_B. A 5 us supply ramp reaches the true state,
+* as the start-up does.
+optran 0 1 1 50n 20u 5u
 
 let dvdd_v = @vhigh[dc]
 let pm_worst = 360
@@ -145,9 +144,20 @@ foreach code 4095 2047 0
   * operating point check
   * The output nMOS has its source on VSS, so its V_DS from the operating point is OUT. OUT must
   * sit within 0.1 V of VCM + (CODE - 2047) x V_LSB.
+  * Gmin stepping from the previous code's point found OUT at 0 V at codes 2047 and 0 at tt, so
+  * a point off its level is sought once more from the supply ramp alone.
   let out_dc = @n.xiv.xoutn.nsg13_hv_nmos[vds]
-  echo out_{$code}_v = $&out_dc
   let out_ideal = 1.5 + ($code - 2047)*2.05/4096
+  if abs(out_dc - out_ideal) > 0.1
+    optran 0 0 0 50n 20u 5u
+    ac dec 40 10 1g
+    let tv = -v(s)/v(inm)
+    set vplot = $curplot
+    let out_dc = @n.xiv.xoutn.nsg13_hv_nmos[vds]
+    let out_ideal = 1.5 + ($code - 2047)*2.05/4096
+    optran 0 1 1 50n 20u 5u
+  end
+  echo out_{$code}_v = $&out_dc
   if abs(out_dc - out_ideal) > 0.1
     echo OUT off its level at code $code
     let found = 0

@@ -42,41 +42,50 @@ spread while every cell is refreshed well within 50 us.
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet). Run I is the whole `.ci/run` of
-commit 3270324 in a fresh clone with an empty HOME on 8 cores, which took 25 minutes and ended
-SIGNOFF OPEN with exit code 0. The commits after it change only this README, two notes and the
-wording of two rows of `signoff/pending`. Run H, the whole `.ci/run` of the commit before it, gave
-the same figures. Every unmet row is on `signoff/pending`.
+All figures come from the schematic (no layout is drawn yet). Run J is the whole `.ci/run` of
+commit a4a8520 in a fresh clone with an empty HOME on 8 cores. It ended SIGNOFF FAIL, because
+pm_iv at tt printed no figure: after code 4095 its gmin stepping found OUT at 0 V at codes 2047
+and 0 with the new bias, so the planted fault could not be judged either. The next commit seeks
+a code's operating point once more from the 5 us supply ramp when OUT is off its level, and run K
+is `signoff sim` of pm_iv alone at tt on that commit. The whole check, pm_iv at ss_cold and
+ff_hot and the planted fault were not run again after it. Every unmet row is on
+`signoff/pending`.
 
 | row | limit | corners | figure | status | source | run |
 |---|---|---|---|---|---|---|
-| function_tt | at most 0.5 LSB | tt | 0.113 LSB | met | schematic | I |
-| function | at most 0.5 LSB | all | tt 0.113, ss_cold 0.228, ff_hot 0.094 | met | schematic | I |
-| swing | at least 2.0 Vpp | all | tt 2.040, ss_cold 2.028, ff_hot 2.049 | met | schematic | I |
-| wake | at most 25 us | all | tt 24.25, ss_cold 23.40, ff_hot 24.90 | met on the schematic; the row asks for the extracted array | schematic | I |
-| wake_fast (stretch) | at most 15 us | all | as wake | missed | schematic | I |
+| function_tt | at most 0.5 LSB | tt | 0.110 LSB | met | schematic | J |
+| function | at most 0.5 LSB | all | tt 0.110, ss_cold 0.139, ff_hot 0.148 | met | schematic | J |
+| swing | at least 2.0 Vpp | all | tt 2.040, ss_cold 2.028, ff_hot 2.049 | met | schematic | J |
+| wake | at most 25 us | all | tt 24.09, ss_cold 22.92, ff_hot 23.76 | met on the schematic; the row asks for the extracted array | schematic | J |
+| wake_fast (stretch) | at most 15 us | all | as wake | missed | schematic | J |
 | refresh | at most 50 us | tt | logic bench not built | open | | |
-| cal_spread | at most 0.06 % | ss_cold, ff_hot | ss_cold 0.007 to 0.025 (3 of 3 samples), ff_hot no value (0 of 3 samples) | open | schematic | I |
-| uncal_spread (printed) | none | ss_cold, ff_hot | ss_cold 0.20 to 0.28 %, ff_hot no value | printed | schematic | I |
-| droop | at most 0.03 % | ff_hot | 0.00104 % | met | schematic | I |
-| pm_iv | at least 55 deg | all | tt 65.9, ss_cold 71.2, ff_hot 59.2 | met | schematic | I |
-| pm_cal | at least 55 deg | all | tt 60.3, ss_cold 62.2, ff_hot 59.0 | met | schematic | I |
-| bias_start | at most 5 us | all | tt 1.78, ss_cold 1.89, ff_hot 1.75 | met | schematic | I |
-| noise (estimate) | at most 60 uVrms | all | tt 529.6, ss_cold 510.1, ff_hot 557.3 | missed | schematic | I |
-| power_active | at most 3.0 mW | tt | 2.09 mW (logic 0.046 mW from OpenSTA) | met | schematic | I |
-| power_down | at most 5 uA | all, 85 C | tt 0.714, ss_cold 0.171, ff_hot 4.116 | met | schematic | I |
+| cal_spread | at most 0.06 % | ss_cold, ff_hot | ss_cold 0.017 to 0.021 (3 of 3 samples), ff_hot 0.0195 and 0.0196 (sample 1 stops in its operating point) | open | schematic | J |
+| uncal_spread (printed) | none | ss_cold, ff_hot | ss_cold 0.15 to 0.29 %, ff_hot 0.14 and 0.27 % | printed | schematic | J |
+| droop | at most 0.03 % | ff_hot | 0.00112 % | met | schematic | J |
+| pm_iv | at least 55 deg | all | tt 65.9 (run K); ss_cold 71.2 and ff_hot 59.2 in run J, which the retry does not reach there | met | schematic | J, K |
+| pm_cal | at least 55 deg | all | tt 60.3, ss_cold 62.2, ff_hot 59.0 | met | schematic | J |
+| bias_start | at most 5 us | all | tt 0.89, ss_cold 1.15, ff_hot 0.80 | met | schematic | J |
+| noise (estimate) | at most 60 uVrms | all | tt 527.3, ss_cold 508.1, ff_hot 545.6 | missed | schematic | J |
+| power_active | at most 3.0 mW | tt | 2.10 mW (logic 0.048 mW from OpenSTA) | met | schematic | J |
+| power_down | at most 5 uA | all, 85 C | tt 0.747, ss_cold 0.178, ff_hot 4.294 | met | schematic | J |
 | sndr | at least 68 dB | all | model not built | open | | |
 | sfdr (stretch) | at least 80 dB | all | model not built | open | | |
 | model_agree | at most 0.5 LSB | all | model not built | open | | |
 | logic_bench, logic_reset | 0 | tt | logic bench not built | open | | |
 | flow_violations, flow_setup, flow_hold | 0 | tt | flow not built | open | | |
 
-The wake row is met at every corner on the schematic since three faults were found in the top
-bench's own runs: VDIVG fell through the first burst slots (doc/notes/vdivg-start.md), VTRIM0 sat
-45 to 130 mV from the trims (doc/notes/vtrim0-replica.md), and a code step inside a rotation slot
-left that cell's trim 0.56% off (doc/notes/code-change-in-slot.md). The planted fault (I-V Miller
-capacitors left out) is caught by pm_iv at every corner. signoff noted that the pm_cal deck and
-the noise deck at ff_hot reached their operating points only through ngspice's transient fallback.
+The start-up now runs until the drop across R1 shows a running core, so the core's state near
+39% of I_B cannot hold it, and bias_ok waits for the core and for a steady supply and no longer
+for every line (doc/notes/bias-startup.md). bias_ok comes 1.7 to 2.6 us after enable. With the
+earlier bias_ok, VDIVG rode up with DIV past the first trim and mis-trimmed the first two burst
+cells, so its boost now holds until bias_ok and PRESET lasts 20 clocks (doc/notes/vdivg-start.md).
+EN low clears the whole sequencer without a clock edge, and every enable waits for a fresh
+bias_ok (doc/notes/seq-enable-clear.md). Every trk is high in OFF and the OTA ties CALG to AVDD
+in power-down, so no held gate floats there (doc/notes/ff-hot-operating-point.md). pm_cal and the
+noise deck reach their operating points without the transient fallback
+(doc/notes/pm-operating-point.md). The startup bench checks a false state held for 1 us, a 10 us
+and a 1 us supply ramp, and every line, VDIVG and VTRIM0 at the first trim. At the crossed corner
+ff_hot_low VDIVG misses the first trim by 0.16 us (doc/notes/crossed-corners.md).
 
 Three builds of the filtered bias lines, a parked narrow rotation loop and a 40 kOhm R_cal were
 simulated but are not in this design (doc/notes/quiet-lines-integration.md). The third gave a
@@ -88,12 +97,12 @@ carry to 0.237 LSB at 3 sigma at tt but lost the wake row (doc/notes/div-carry-m
 
 | block | file | does |
 |---|---|---|
-| caldac_bias | analog/caldac_bias.spice | bandgap-type core of pnpMPA and rppd with its start-up branch, `bias_ok`, VBP, VBC and VDIVG from replicas, VTRIM0 from a replica cell, buffered VCM and VCMC, the IREF and IOFF sinks and the bias currents of the OTA and the I-V stage |
+| caldac_bias | analog/caldac_bias.spice | bandgap-type core of pnpMPA and rppd with a start-up that runs until both a mirror copy and the drop across R1 read a running core, `bias_ok` from the core and a steady supply (a ramp detector), a down shifter that reads low while AVDD is absent, VBP, VBC and VDIVG from replicas (VDIVG held low by a boost until `bias_ok`), VTRIM0 from a replica cell, buffered VCM and VCMC, the IREF and IOFF sinks and the bias currents of the OTA and the I-V stage |
 | caldac_array | analog/caldac_array.spice | 17 cells, each a MAIN and TRIM pMOS under a shared cascode, four steering paths (S, CAL, DIV, DUMP), a transmission-gate hold switch, a 1 pF hold capacitor and six-device level shifters |
-| caldac_calota | analog/caldac_calota.spice | two-stage Miller OTA with R_cal to VCMC, a wide and a narrow loop and a preset follower |
+| caldac_calota | analog/caldac_calota.spice | two-stage Miller OTA with R_cal to VCMC, a wide and a narrow loop and a preset follower; CALG tied to AVDD in power-down |
 | caldac_div | analog/caldac_div.spice | pMOS common-gate splitter of 256 units at VDIVG, every branch steered to S or VSS |
 | caldac_iv | analog/caldac_iv.spice | two-stage opamp with a class-AB output, R_f of 10.25 kOhm and C_f of 10 pF |
-| caldac_seq | rtl/caldac_seq.sv | OFF, START, PRESET (12 clocks), BURST (17 slots of 6), ROTATE (17 slots of 8, direction from a 15-bit LFSR each pass), role map, LOAD/CODE register with codes applied at slot boundaries, and root clock gate |
+| caldac_seq | rtl/caldac_seq.sv | OFF, START (until a fresh `bias_ok`), PRESET (20 clocks), BURST (17 slots of 6), ROTATE (17 slots of 8, direction from a 15-bit LFSR each pass), role map, LOAD/CODE register with codes applied at slot boundaries, and root clock gate; EN low clears every flip-flop at once, and every trk is high in OFF |
 | caldac_thermo | rtl/caldac_thermo.sv | thermometer and LSB decode of the complemented code |
 
 In every slot the cell in calibration is read in a measure clock with the OTA parked at VTRIM0,
@@ -114,9 +123,12 @@ make build
 ```
 
 `make` runs the top bench at the typical corner and prints its figures. `make test` runs the
-tests of the measurement scripts. `make sim BENCH=noise CORNER=ff_hot` runs one bench at one
-corner, and `make signoff` runs the whole check. `make crossed` runs each block's shortest bench
-at the crossed corners of `benches/crossed.toml`, outside CI (doc/notes/crossed-corners.md).
+tests of the measurement scripts and the sequencer's enable testbench in Icarus, on the RTL and
+on the synthesised netlist (doc/notes/seq-enable-clear.md). `make sim BENCH=noise CORNER=ff_hot`
+runs one bench at one corner, and `make signoff` runs the whole check. `make crossed` runs each
+block's shortest bench at the crossed corners of `benches/crossed.toml`, outside CI
+(doc/notes/crossed-corners.md). `make nodesets` rewrites the nodeset section of the pm_cal deck
+after a block changes (doc/notes/pm-operating-point.md).
 
 The project needs `signoff`, the sign-off tool of this workplace, which judges every bench
 against the locked limits in `signoff/caldac.limits.toml`. Its last line is the verdict, and only
@@ -128,20 +140,20 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 Each ngspice run uses one thread. The top and spread decks run at reltol 1e-4 with KLU and a
 20 ns print step, and the noise deck at reltol 1e-4, each chosen from runs with reltol halved
 (doc/notes/bench-tolerances.md). The times below are wall times read from the run folders of run
-I, in which eight runs shared the eight cores, so they are close to each run's CPU time. The
-power-down bench prints the CPU time of its two decks itself.
+J, in which eight or more runs shared the eight cores, so they are higher than each run's CPU time.
+The power-down bench prints the CPU time of its two decks itself.
 
-| bench | deck length | seconds at tt | budget |
+| bench | deck length | seconds at tt | budget (revision 2.1) |
 |---|---|---|---|
-| top | 52.1 us transient | 998 (ss_cold 972, ff_hot 1039) | 900 |
-| spread (one sample) | 47 us transient | 846 to 889 at ss_cold; ff_hot stops in its operating point after about 30 | 900 |
-| pdown (both decks) | converter 29.2 us, cells 1.5 us | 478 (214 + 264; ss_cold 481, ff_hot 475) | 600 |
-| noise | three .noise runs | 68 (ss_cold 484, ff_hot 235 with the transient operating point) | 120 |
-| pm_iv | six AC runs | 111 (ss_cold 114, ff_hot 104) | 120 |
-| pm_cal | six AC runs | 251 (ss_cold 257, ff_hot 210) | 120 |
-| droop (ff_hot) | 60 us transient | 167 | 120 |
-| startup | two transients | 91 (ss_cold 100, ff_hot 99) | 120 |
+| top | 52.1 us transient | 1327 (ss_cold 1280, ff_hot 1385) | 800 |
+| spread (one sample) | 47 us transient | ss_cold 1146 to 1188, ff_hot 1269 and 1276 | 600 |
+| pdown (both decks, CPU) | converter 29.2 us, cells 1.5 us | 682 (294 + 388; ss_cold 686, ff_hot 689) | 450 |
+| noise | three .noise runs | 148 (ss_cold 304, ff_hot 98) | 120 |
+| pm_iv | six AC runs | 105 (ss_cold 155, ff_hot 138); run K at tt adds two transient operating points | 120 |
+| pm_cal | six AC runs | 72 (ss_cold 106, ff_hot 111) | 120 |
+| droop (ff_hot) | 60 us transient | 262 | 120 |
+| startup | one transient of four instances | 134 (ss_cold 132, ff_hot 128) | 150 |
 
-The whole `.ci/run` of run I took 25 minutes of wall time on 8 cores and 161 minutes of user CPU
-time (about 9,700 CPU seconds, against the plan's 12,000 for the whole check). Top, pm_cal and
-droop are over their own budgets and are listed in `signoff/pending`.
+The whole `.ci/run` of run J took 40 minutes of wall time on 8 cores, with other runs sharing
+the machine.
+Every bench over its budget is listed under cpu-budget in `signoff/pending`.
