@@ -176,3 +176,15 @@ of cell 0's own tie, and the total hardly moved.
   transient above), several burst slots. PRESET sets every held gate to VTRIM0 first, so in
   operation a cell enters CAL within its mismatch. No bench of the converter starts a slot from a
   held gate far below VTRIM0.
+
+## pm_iv with the bias that senses R1
+
+In run J (README) pm_iv printed no figure at tt. Its first code (4095) reached its operating point
+through the supply ramp, and gmin stepping from that point then found OUT at 0 V at codes 2047
+and 0, which the deck's level check rejects. ss_cold and ff_hot were unaffected (71.2 and
+59.2 deg). Taking every code from the supply ramp alone gave 65.9 deg at tt and 59.2 at ff_hot,
+but the ss_cold run had not finished its second code after 11 CPU minutes and was stopped. The
+deck now keeps gmin stepping and seeks a code's point once more from the supply ramp only when
+OUT is off its level. At tt that gave 73.3 deg (4095), 75.8 (2047) and 83.2 (0), one
+`signoff sim` run of 160 s. The 2047 and 0 figures differ from the 65.9 deg of the ramp-only run,
+and the two operating points were not compared, so which one the converter holds is still open.
