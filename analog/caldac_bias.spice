@@ -212,9 +212,10 @@ xosm ioff_x ioff_gate ioff_s VSS sg13_hv_nmos w=160u l=10u ; 1600 um2, V_DSAT un
 xosr ioff_s VSS VSS rppd w=8u l=62u b=0                    ; 2 kOhm, 0.2 V, same squares as xofdr
 
 * READY
-* run needs the core (sense and ptat) and the supply. supply turns on once AVDD - 1.95 V exceeds a
-* pMOS threshold, near 2.7 V. steady falls while AVDD rises faster than about 0.2 V/us, because
-* avdd_lag then trails AVDD by more than a pMOS threshold, so bias_ok waits for the end of a ramp.
+* run needs the core (sense and ptat), supply and steady. supply compares AVDD with div_top, a
+* mirror copy that falls with AVDD, so it is high at any AVDD at which the core runs and does not
+* check the AVDD level. steady falls while AVDD rises faster than about 0.2 V/us, because avdd_lag
+* then trails AVDD by more than a pMOS threshold, so bias_ok waits for the end of a fast ramp only.
 * The ramp detector's load is a resistor, not a sink on ngate, because its edge kicked every
 * line through the sink's gate.
 xsupp supply div_top AVDD AVDD sg13_hv_pmos w=8u l=2u      ; wide, trips close to its threshold

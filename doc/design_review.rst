@@ -2,12 +2,13 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reviewers who read only the
-specification, the locked limits and the plan and worked concrete cases through it by hand.
-A second reading of the plan added C1 and C2, the plan's second revision added R11 to R15, and
-runs of the converter added C3 to C5. The review of the landed converter found C6 to C12, and
-a reading of the plan's answer to it found V1 to V5. C6 to C8, C11, C12 and V1 to V3 are in the
-table, and the others follow with the work that answers them. Each row below names the failing
-case, how much it matters, what the design does about it and the run that exercises it.
+specification, the locked limits and the plan and worked concrete cases through it by hand. A
+second reading of the plan added C1 and C2, the plan's second revision added R11 to R15, and
+runs of the converter added C3 to C5. The review of the landed converter found C6 to C12, and a
+reading of the plan's answer to it found V1 to V5. A later run of the landed bias on a slow
+supply ramp found C13. C6 to C8, C11 to C13 and V1 to V3 are in the table, and the others follow
+with the work that answers them. Each row below names the failing case, how much it matters,
+what the design does about it and the run that exercises it.
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +233,12 @@ case, how much it matters, what the design does about it and the run that exerci
    * - V3
      - A bias_ok that waited for every line came near 3 us after EN, over the wake budget.
      - loses wake margin
-     - bias_ok waits for the core and a steady supply (390 kOhm delay, 1.7 to 2.6 us after EN).
+     - bias_ok waits for the core and the ramp detector (390 kOhm delay, 1.7 to 2.6 us after EN).
        The VDIVG boost holds until bias_ok and PRESET lasts 20 clocks, so VDIVG and the lines
        are within 0.02% at the first trim, 3.58 us after bias_ok (doc/notes/vdivg-start.md).
      - startup bench (bias_ok and every line against the first trim), top bench (wake)
+   * - C13
+     - bias_ok ignores the AVDD level, so on a slow AVDD ramp it rises once the core runs.
+     - loses function after an early EN
+     - None in the circuit. EN must rise with AVDD and DVDD within range (README).
+     - not covered

@@ -56,7 +56,7 @@ ff_hot and the planted fault were not run again after it. Every unmet row is on
 | function_tt | at most 0.5 LSB | tt | 0.110 LSB | met | schematic | J |
 | function | at most 0.5 LSB | all | tt 0.110, ss_cold 0.139, ff_hot 0.148 | met | schematic | J |
 | swing | at least 2.0 Vpp | all | tt 2.040, ss_cold 2.028, ff_hot 2.049 | met | schematic | J |
-| wake | at most 25 us | all | tt 24.09, ss_cold 22.92, ff_hot 23.76 | met on the schematic; the row asks for the extracted array | schematic | J |
+| wake | at most 25 us | all | tt 24.09, ss_cold 22.92, ff_hot 23.76, from EN, with AVDD and DVDD within range and steady | met on the schematic; the row asks for the extracted array | schematic | J |
 | wake_fast (stretch) | at most 15 us | all | as wake | missed | schematic | J |
 | refresh | at most 50 us | tt | logic bench not built | open | | |
 | cal_spread | at most 0.06 % | ss_cold, ff_hot | ss_cold 0.017 to 0.021 (3 of 3 samples), ff_hot 0.0195 and 0.0196 (sample 1 stops in its operating point) | open | schematic | J |
@@ -74,18 +74,23 @@ ff_hot and the planted fault were not run again after it. Every unmet row is on
 | logic_bench, logic_reset | 0 | tt | logic bench not built | open | | |
 | flow_violations, flow_setup, flow_hold | 0 | tt | flow not built | open | | |
 
-The start-up now runs until the drop across R1 shows a running core, so the core's state near
-39% of I_B cannot hold it, and bias_ok waits for the core and for a steady supply and no longer
-for every line (doc/notes/bias-startup.md). bias_ok comes 1.7 to 2.6 us after enable. With the
-earlier bias_ok, VDIVG rode up with DIV past the first trim and mis-trimmed the first two burst
-cells, so its boost now holds until bias_ok and PRESET lasts 20 clocks (doc/notes/vdivg-start.md).
-EN low clears the whole sequencer without a clock edge, and every enable waits for a fresh
-bias_ok (doc/notes/seq-enable-clear.md). Every trk is high in OFF and the OTA ties CALG to AVDD
-in power-down, so no held gate floats there (doc/notes/ff-hot-operating-point.md). pm_cal and the
-noise deck reach their operating points without the transient fallback
-(doc/notes/pm-operating-point.md). The startup bench checks a false state held for 1 us, a 10 us
-and a 1 us supply ramp, and every line, VDIVG and VTRIM0 at the first trim. At the crossed corner
-ff_hot_low VDIVG misses the first trim by 0.16 us (doc/notes/crossed-corners.md).
+The start-up now runs until the drop across R1 shows a running core, so the core's state near 39%
+of I_B cannot hold it, and bias_ok waits for the core and no longer for every line
+(doc/notes/bias-startup.md). bias_ok checks the core and the end of a fast supply ramp but not the
+AVDD level, so EN must rise only once AVDD and DVDD are within their ranges. With both supplies
+steady, bias_ok comes 1.7 to 2.6 us after enable (run J). After a fast supply ramp bias_ok also
+waits for the ramp detector, 5.3 to 12.1 us after the end of a 1 us ramp in the startup bench
+(schematic, doc/notes/bias-startup.md), so the wake figure holds for EN raised at least that long
+after the supply is up. With the earlier bias_ok, VDIVG rode up with DIV past the first trim and
+mis-trimmed the first two burst cells, so its boost now holds until bias_ok and PRESET lasts 20
+clocks (doc/notes/vdivg-start.md). EN low clears the whole sequencer without a clock edge, and
+every enable waits for a fresh bias_ok (doc/notes/seq-enable-clear.md). Every trk is high in OFF
+and the OTA ties CALG to AVDD in power-down, so no held gate floats there
+(doc/notes/ff-hot-operating-point.md). pm_cal and the noise deck reach their operating points
+without the transient fallback (doc/notes/pm-operating-point.md). The startup bench checks a false
+state held for 1 us, a 10 us and a 1 us supply ramp, and every line, VDIVG and VTRIM0 at the first
+trim. At the crossed corner ff_hot_low VDIVG misses the first trim by 0.16 us
+(doc/notes/crossed-corners.md).
 
 Three builds of the filtered bias lines, a parked narrow rotation loop and a 40 kOhm R_cal were
 simulated but are not in this design (doc/notes/quiet-lines-integration.md). The third gave a
@@ -97,7 +102,7 @@ carry to 0.237 LSB at 3 sigma at tt but lost the wake row (doc/notes/div-carry-m
 
 | block | file | does |
 |---|---|---|
-| caldac_bias | analog/caldac_bias.spice | bandgap-type core of pnpMPA and rppd with a start-up that runs until both a mirror copy and the drop across R1 read a running core, `bias_ok` from the core and a steady supply (a ramp detector), a down shifter that reads low while AVDD is absent, VBP, VBC and VDIVG from replicas (VDIVG held low by a boost until `bias_ok`), VTRIM0 from a replica cell, buffered VCM and VCMC, the IREF and IOFF sinks and the bias currents of the OTA and the I-V stage |
+| caldac_bias | analog/caldac_bias.spice | bandgap-type core of pnpMPA and rppd with a start-up that runs until both a mirror copy and the drop across R1 read a running core, `bias_ok` from the core and a supply ramp detector, a down shifter that reads low while AVDD is absent, VBP, VBC and VDIVG from replicas (VDIVG held low by a boost until `bias_ok`), VTRIM0 from a replica cell, buffered VCM and VCMC, the IREF and IOFF sinks and the bias currents of the OTA and the I-V stage |
 | caldac_array | analog/caldac_array.spice | 17 cells, each a MAIN and TRIM pMOS under a shared cascode, four steering paths (S, CAL, DIV, DUMP), a transmission-gate hold switch, a 1 pF hold capacitor and six-device level shifters |
 | caldac_calota | analog/caldac_calota.spice | two-stage Miller OTA with R_cal to VCMC, a wide and a narrow loop and a preset follower; CALG tied to AVDD in power-down |
 | caldac_div | analog/caldac_div.spice | pMOS common-gate splitter of 256 units at VDIVG, every branch steered to S or VSS |

@@ -28,16 +28,22 @@ bias_ok (`okb_h`), as described below and in vdivg-start.md.
 
 ## bias_ok
 
-`run` is high when the core runs (`sense` and `ptat`), AVDD is above about 2.7 V (`supply`) and
-AVDD is not rising (`steady`). bias_ok follows `run` through 390 kOhm and 8.9 pF, an inverter and
-the down shifter. The delay only has to cover the core's settling to 0.02%, because the lines,
-VDIVG and VTRIM0 need only be within 0.02% at the first trim, which the sequencer makes 3.58 us
-after bias_ok (two synchroniser clocks and the 20 clocks of PRESET).
+`run` is high when the core runs (`sense` and `ptat`), `supply` is high and AVDD is not rising
+(`steady`). bias_ok follows `run` through 390 kOhm and 8.9 pF, an inverter and the down shifter.
+The delay only has to cover the core's settling to 0.02%, because the lines, VDIVG and VTRIM0
+need only be within 0.02% at the first trim, which the sequencer makes 3.58 us after bias_ok
+(two synchroniser clocks and the 20 clocks of PRESET).
 
 `steady` comes from a ramp detector. avdd_lag follows AVDD through 2.5 MOhm and 1.44 pF (3.6 us),
 and a pMOS from AVDD with its gate on avdd_lag pulls `ramp` up against 3 MOhm while AVDD runs
 ahead by more than a threshold. A 10 us ramp at ss_cold (0.3 V/us) should lead by about 1 V (3.6 us times 0.3 V/us). The
 detector draws no current while AVDD is steady.
+
+bias_ok does not check the AVDD level. `supply` compares AVDD with `div_top`, a mirror copy into
+774 kOhm that falls with AVDD, so it is high at any AVDD at which the core runs. The ramp detector
+holds bias_ok only while AVDD rises faster than about 0.2 V/us, so on a slower ramp nothing holds
+bias_ok low once the core runs. EN must therefore rise only once AVDD and DVDD are within their
+ranges.
 
 The down shifter's latch is set by a minimum hv pMOS from DVDD whenever `ok_h` is low. With DVDD
 up and AVDD absent both pull-downs are off, and the latch used to keep its power-up state, so
@@ -160,8 +166,9 @@ unless a corner is named.
 - Earlier failures, kept from the first cut: the kick into the mirror gate locked the core at a
   low current (the kick now lifts the amplifier output); the delay RC on `sense` itself held the
   comparator at its trip point (a buffer now drives it); `sense` floated during a supply ramp (the
-  resistor to VSS defines it); bias_ok rose at 1.3 V of AVDD (the supply detector); VCMC took more
-  than 5 us (1 pF and a 2.5 uA tail); VDIVG took more than 8 us (the nMOS follower).
+  resistor to VSS defines it); bias_ok rose at 1.3 V of AVDD (the supply detector was added for
+  it, but it does not check the AVDD level, as described under bias_ok); VCMC took more than 5 us
+  (1 pF and a 2.5 uA tail); VDIVG took more than 8 us (the nMOS follower).
 
 ## Tolerances and CPU time
 
@@ -195,7 +202,9 @@ took 96 CPU seconds at ss_cold and 99 at ff_hot, run by hand one at a time, agai
   2.95 V, which leaves its mirror no headroom at AVDD = 3.0 V, so DIV reads 1.70 V at ss_cold
   against 1.91 V at tt.
 - **bias_ok after a fast ramp** comes 5.3 to 12.1 us after the end of a 1 us ramp, because the
-  ramp detector waits until avdd_lag is within a threshold of AVDD. No row limits it.
+  ramp detector waits until avdd_lag is within a threshold of AVDD (startup bench, schematic, at
+  the locked and crossed corners on commit eb2279e, whose bias_ok path the final circuit keeps).
+  No row limits it.
 - **Budget.** The startup bench reads 90.4 uA for the bias at tt (81.8 at ss_cold, 100.2 at
   ff_hot), 1.75 uA more than before, most of it in the IREF and IOFF diodes (12.5 uA each) and the
   VBP replica (11.25 uA).
