@@ -79,18 +79,18 @@ of I_B cannot hold it, and bias_ok waits for the core and no longer for every li
 (doc/notes/bias-startup.md). bias_ok checks the core and the end of a fast supply ramp but not the
 AVDD level, so EN must rise only once AVDD and DVDD are within their ranges. With both supplies
 steady, bias_ok comes 1.7 to 2.6 us after enable (run J). After a fast supply ramp bias_ok also
-waits for the ramp detector, 5.3 to 12.1 us after the end of a 1 us ramp in the startup bench
-(schematic, doc/notes/bias-startup.md), so the wake figure holds for EN raised at least that long
-after the supply is up. With the earlier bias_ok, VDIVG rode up with DIV past the first trim and
-mis-trimmed the first two burst cells, so its boost now holds until bias_ok and PRESET lasts 20
-clocks (doc/notes/vdivg-start.md). EN low clears the whole sequencer without a clock edge, and
-every enable waits for a fresh bias_ok (doc/notes/seq-enable-clear.md). Every trk is high in OFF
-and the OTA ties CALG to AVDD in power-down, so no held gate floats there
-(doc/notes/ff-hot-operating-point.md). pm_cal and the noise deck reach their operating points
-without the transient fallback (doc/notes/pm-operating-point.md). The startup bench checks a false
-state held for 1 us, a 10 us and a 1 us supply ramp, and every line, VDIVG and VTRIM0 at the first
-trim. At the crossed corner ff_hot_low VDIVG misses the first trim by 0.16 us
-(doc/notes/crossed-corners.md).
+waits for the ramp detector, 5.3 to 12.1 us after the end of a 1 us ramp (startup bench of commit
+eb2279e at the locked and crossed corners, schematic, doc/notes/bias-startup.md), so the wake
+figure holds for EN raised at least that long after the supply is up. With the earlier bias_ok,
+VDIVG rode up with DIV past the first trim and mis-trimmed the first two burst cells, so its boost
+now holds until bias_ok and PRESET lasts 20 clocks (doc/notes/vdivg-start.md). EN low clears the
+whole sequencer without a clock edge, and every enable waits for a fresh bias_ok
+(doc/notes/seq-enable-clear.md). Every trk is high in OFF and the OTA ties CALG to AVDD in
+power-down, so no held gate floats there (doc/notes/ff-hot-operating-point.md). pm_cal and the
+noise deck reach their operating points without the transient fallback
+(doc/notes/pm-operating-point.md). The startup bench checks a false state held for 1 us, a 10 us
+and a 1 us supply ramp, and every line, VDIVG and VTRIM0 at the first trim. At the crossed corner
+ff_hot_low VDIVG misses the first trim by 0.16 us (doc/notes/crossed-corners.md).
 
 Three builds of the filtered bias lines, a parked narrow rotation loop and a 40 kOhm R_cal were
 simulated but are not in this design (doc/notes/quiet-lines-integration.md). The third gave a
