@@ -77,11 +77,13 @@ reltol-check: build
 	signoff sim benches/reltol.toml spread --corner ff_hot
 
 # CROSSED CORNERS
-# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI;
+# CROSSED_BENCHES=top runs the whole converter there instead.
 CROSSED := ss_cold_high ff_hot_low ff_passives_wcs ss_passives_bcs
+CROSSED_BENCHES := startup droop pm_iv pm_cal
 crossed: build
 	status=0; for corner in $(CROSSED); do \
-	  signoff sim benches/crossed.toml startup droop pm_iv pm_cal --corner $$corner --out build/crossed/$$corner || status=1; \
+	  signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $$corner --out build/crossed/$$corner || status=1; \
 	done; exit $$status
 
 clean:

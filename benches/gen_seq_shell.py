@@ -14,6 +14,7 @@ OUTPUTS = (
 INPUTS = ["clk", "rst_n", "en", "load", "bias_ok"] + [f"code{n}" for n in reversed(range(12))]
 CELL_OUTPUT_OHMS = 2000  # a standard cell's output resistance
 CELL_INPUT_FARADS = "5f"  # a standard cell's input pin
+HIGH_IN_RESET = [f"trk{n}" for n in reversed(range(CELLS))]  # the sequencer's reset values
 
 
 def shell() -> str:
@@ -33,8 +34,21 @@ def shell() -> str:
         "",
         "* SEQUENCER",
         "aseq [" + " ".join(f"{name}_q" for name in INPUTS) + "] ["
-        + " ".join(f"{name}_d" for name in OUTPUTS) + "] null seq_rtl",
+        + " ".join(f"{name}_seq" if name in HIGH_IN_RESET else f"{name}_d" for name in OUTPUTS)
+        + "] null seq_rtl",
         '.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/caldac_seq.vvp"]',
+        "",
+        "* RESET",
+        "* The co-simulation drives every output low until the sequencer's first evaluation, which",
+        "* comes after the operating point. In reset the sequencer holds every trk high and the other",
+        "* outputs low, so while RST_N is low each trk is driven high here as well, and the operating",
+        "* point sees the hold switches closed, as the logic leaves them.",
+        "arst rst_n_q in_reset seq_inv",
+        ".model seq_inv d_inverter(rise_delay=1p fall_delay=1p)",
+        ".model seq_or d_or(rise_delay=1p fall_delay=1p)",
+    ]
+    lines += [f"a{name}_reset [{name}_seq in_reset] {name}_d seq_or" for name in HIGH_IN_RESET]
+    lines += [
         "",
         "* OUTPUT DRIVERS",
         "adac [" + " ".join(f"{name}_d" for name in OUTPUTS) + "] ["
