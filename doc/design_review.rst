@@ -6,9 +6,10 @@ specification, the locked limits and the plan and worked concrete cases through 
 second reading of the plan added C1 and C2, the plan's second revision added R11 to R15, and
 runs of the converter added C3 to C5. The review of the landed converter found C6 to C12, and a
 reading of the plan's answer to it found V1 to V5. A later run of the landed bias on a slow
-supply ramp found C13. C6 to C8, C11 to C13 and V1 to V3 are in the table, and the others follow
-with the work that answers them. Each row below names the failing case, how much it matters,
-what the design does about it and the run that exercises it.
+supply ramp found C13, and the benches at crossed corners found C14. C6 to C8, C11 to C14 and
+V1 to V3 are in the table, and the others follow with the work that answers them. Each row
+below names the failing case, how much it matters, what the design does about it and the run
+that exercises it.
 
 .. list-table::
    :header-rows: 1
@@ -217,9 +218,9 @@ what the design does about it and the run that exercises it.
      - blocks cal_spread at ff_hot
      - Every trk is high in OFF and the OTA ties CALG to AVDD in power-down, so no held gate
        floats. The down shifter's latch is set while the AVDD side is low, and power-down pulls
-       VCM, VCMC, the core amplifier's tail and the VDIVG follower's source to VSS. Because the
-       co-simulated sequencer holds its outputs low in the operating point, the bench still sees
-       open hold switches there and may fall back to a transient operating point
+       VCM, VCMC, the core amplifier's tail and the VDIVG follower's source to VSS. The
+       co-simulated sequencer drives its outputs low until its first evaluation, so the bench
+       shell holds every trk high while RST_N is low, as the sequencer does in reset
        (doc/notes/ff-hot-operating-point.md).
      - spread bench at ff_hot, three samples
    * - V2
@@ -242,3 +243,11 @@ what the design does about it and the run that exercises it.
      - loses function after an early EN
      - None in the circuit. EN must rise with AVDD and DVDD within range (README).
      - not covered
+   * - C14
+     - At ff, 3.0 V and 85 C, a crossing of the specification's ranges that no locked corner
+       holds, VDIVG came back from its boost 0.16 us after the first trim.
+     - loses margin on the first trims
+     - None in the design. A leg at twice the current brought VDIVG back in 2.33 us, but two
+       builds of it left other decks without an operating point (doc/notes/vdivg-start.md).
+     - startup and top benches at the crossed corners (``make crossed``, outside CI); listed
+       in signoff/pending

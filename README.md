@@ -42,32 +42,29 @@ spread while every cell is refreshed well within 50 us.
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet). Run J is the whole `.ci/run` of
-commit a4a8520 in a fresh clone with an empty HOME on 8 cores. It ended SIGNOFF FAIL, because
-pm_iv at tt printed no figure: after code 4095 its gmin stepping found OUT at 0 V at codes 2047
-and 0 with the new bias, so the planted fault could not be judged either. The next commit seeks
-a code's operating point once more from the 5 us supply ramp when OUT is off its level, and run K
-is `signoff sim` of pm_iv alone at tt on that commit. The whole check, pm_iv at ss_cold and
-ff_hot and the planted fault were not run again after it. Every unmet row is on
+All figures come from the schematic (no layout is drawn yet). Run O is the whole `.ci/run` of
+commit 934c9a6 in a fresh clone with an empty HOME on 8 cores. Its verdict was SIGNOFF FAIL for
+one reason only: cal_spread was met at both corners while `signoff/pending` still listed it, and
+the next commit takes the row out. The planted fault was caught. Every unmet row is on
 `signoff/pending`.
 
 | row | limit | corners | figure | status | source | run |
 |---|---|---|---|---|---|---|
-| function_tt | at most 0.5 LSB | tt | 0.110 LSB | met | schematic | J |
-| function | at most 0.5 LSB | all | tt 0.110, ss_cold 0.139, ff_hot 0.148 | met | schematic | J |
-| swing | at least 2.0 Vpp | all | tt 2.040, ss_cold 2.028, ff_hot 2.049 | met | schematic | J |
-| wake | at most 25 us | all | tt 24.09, ss_cold 22.92, ff_hot 23.76, from EN, with AVDD and DVDD within range and steady | met on the schematic; the row asks for the extracted array | schematic | J |
-| wake_fast (stretch) | at most 15 us | all | as wake | missed | schematic | J |
+| function_tt | at most 0.5 LSB | tt | 0.110 LSB | met | schematic | O |
+| function | at most 0.5 LSB | all | tt 0.110, ss_cold 0.139, ff_hot 0.154 | met | schematic | O |
+| swing | at least 2.0 Vpp | all | tt 2.040, ss_cold 2.028, ff_hot 2.049 | met | schematic | O |
+| wake | at most 25 us | all | tt 24.09, ss_cold 22.92, ff_hot 23.76, from EN, with AVDD and DVDD within range and steady | met on the schematic; the row asks for the extracted array | schematic | O |
+| wake_fast (stretch) | at most 15 us | all | as wake | missed | schematic | O |
 | refresh | at most 50 us | tt | logic bench not built | open | | |
-| cal_spread | at most 0.06 % | ss_cold, ff_hot | ss_cold 0.017 to 0.021 (3 of 3 samples), ff_hot 0.0195 and 0.0196 (sample 1 stops in its operating point) | open | schematic | J |
-| uncal_spread (printed) | none | ss_cold, ff_hot | ss_cold 0.15 to 0.29 %, ff_hot 0.14 and 0.27 % | printed | schematic | J |
-| droop | at most 0.03 % | ff_hot | 0.00112 % | met | schematic | J |
-| pm_iv | at least 55 deg | all | tt 65.9 (run K); ss_cold 71.2 and ff_hot 59.2 in run J, which the retry does not reach there | met | schematic | J, K |
-| pm_cal | at least 55 deg | all | tt 60.3, ss_cold 62.2, ff_hot 59.0 | met | schematic | J |
-| bias_start | at most 5 us | all | tt 0.89, ss_cold 1.15, ff_hot 0.80 | met | schematic | J |
-| noise (estimate) | at most 60 uVrms | all | tt 527.3, ss_cold 508.1, ff_hot 545.6 | missed | schematic | J |
-| power_active | at most 3.0 mW | tt | 2.10 mW (logic 0.048 mW from OpenSTA) | met | schematic | J |
-| power_down | at most 5 uA | all, 85 C | tt 0.747, ss_cold 0.178, ff_hot 4.294 | met | schematic | J |
+| cal_spread | at most 0.06 % | ss_cold, ff_hot | ss_cold 0.017 to 0.021, ff_hot 0.021 to 0.023 (3 samples each) | met | schematic | O |
+| uncal_spread (printed) | none | ss_cold, ff_hot | ss_cold 0.15 to 0.29 %, ff_hot 0.14 to 0.27 % | printed | schematic | O |
+| droop | at most 0.03 % | ff_hot | 0.00112 % | met | schematic | O |
+| pm_iv | at least 55 deg | all | tt 73.3, ss_cold 71.2, ff_hot 59.2 | met | schematic | O |
+| pm_cal | at least 55 deg | all | tt 60.3, ss_cold 62.2, ff_hot 59.0 | met | schematic | O |
+| bias_start | at most 5 us | all | tt 0.89, ss_cold 1.15, ff_hot 0.80 | met | schematic | O |
+| noise (estimate) | at most 60 uVrms | all | tt 527.3, ss_cold 508.1, ff_hot 545.6 | missed | schematic | O |
+| power_active | at most 3.0 mW | tt | 2.10 mW (logic 0.048 mW from OpenSTA) | met | schematic | O |
+| power_down | at most 5 uA | all, 85 C | tt 0.747, ss_cold 0.178, ff_hot 4.302 | met | schematic | O |
 | sndr | at least 68 dB | all | model not built | open | | |
 | sfdr (stretch) | at least 80 dB | all | model not built | open | | |
 | model_agree | at most 0.5 LSB | all | model not built | open | | |
@@ -78,7 +75,7 @@ The start-up now runs until the drop across R1 shows a running core, so the core
 of I_B cannot hold it, and bias_ok waits for the core and no longer for every line
 (doc/notes/bias-startup.md). bias_ok checks the core and the end of a fast supply ramp but not the
 AVDD level, so EN must rise only once AVDD and DVDD are within their ranges. With both supplies
-steady, bias_ok comes 1.7 to 2.6 us after enable (run J). After a fast supply ramp bias_ok also
+steady, bias_ok comes 1.7 to 2.6 us after enable (run O). After a fast supply ramp bias_ok also
 waits for the ramp detector, 5.3 to 12.1 us after the end of a 1 us ramp (startup bench of commit
 eb2279e at the locked and crossed corners, schematic, doc/notes/bias-startup.md), so the wake
 figure holds for EN raised at least that long after the supply is up. With the earlier bias_ok,
@@ -86,11 +83,14 @@ VDIVG rode up with DIV past the first trim and mis-trimmed the first two burst c
 now holds until bias_ok and PRESET lasts 20 clocks (doc/notes/vdivg-start.md). EN low clears the
 whole sequencer without a clock edge, and every enable waits for a fresh bias_ok
 (doc/notes/seq-enable-clear.md). Every trk is high in OFF and the OTA ties CALG to AVDD in
-power-down, so no held gate floats there (doc/notes/ff-hot-operating-point.md). pm_cal and the
-noise deck reach their operating points without the transient fallback
-(doc/notes/pm-operating-point.md). The startup bench checks a false state held for 1 us, a 10 us
-and a 1 us supply ramp, and every line, VDIVG and VTRIM0 at the first trim. At the crossed corner
-ff_hot_low VDIVG misses the first trim by 0.16 us (doc/notes/crossed-corners.md).
+power-down, so no held gate floats there, and the benches' sequencer shell holds every trk high
+while RST_N is low, as the sequencer does in reset, so every spread sample reaches its operating
+point (doc/notes/ff-hot-operating-point.md). pm_cal and the noise deck reach their operating
+points without the transient fallback (doc/notes/pm-operating-point.md). The startup bench checks
+a false state held for 1 us, a 10 us and a 1 us supply ramp, and every line, VDIVG and VTRIM0 at
+the first trim. At the crossed corner ff_hot_low (ff, 3.0 V, 85 C) VDIVG misses the first trim by
+0.16 us, and the top bench there still reads linearity 0.185 LSB and wake 22.79 us
+(doc/notes/crossed-corners.md).
 
 Three builds of the filtered bias lines, a parked narrow rotation loop and a 40 kOhm R_cal were
 simulated but are not in this design (doc/notes/quiet-lines-integration.md). The third gave a
@@ -131,8 +131,8 @@ make build
 tests of the measurement scripts and the sequencer's enable testbench in Icarus, on the RTL and
 on the synthesised netlist (doc/notes/seq-enable-clear.md). `make sim BENCH=noise CORNER=ff_hot`
 runs one bench at one corner, and `make signoff` runs the whole check. `make crossed` runs each
-block's shortest bench at the crossed corners of `benches/crossed.toml`, outside CI
-(doc/notes/crossed-corners.md). `make nodesets` rewrites the nodeset section of the pm_cal deck
+block's shortest bench at the crossed corners of `benches/crossed.toml`, outside CI, and
+`make crossed CROSSED_BENCHES=top` the top bench there (doc/notes/crossed-corners.md). `make nodesets` rewrites the nodeset section of the pm_cal deck
 after a block changes (doc/notes/pm-operating-point.md).
 
 The project needs `signoff`, the sign-off tool of this workplace, which judges every bench

@@ -64,3 +64,29 @@ short of the solution. The deck now solves the PRESET state by gmin stepping and
 mode's Newton iteration from it, and the corner gives 61.4 deg (burst 70.6, rotation 85.3, preset
 61.4) in 65 CPU seconds. We did not look further into why the transient stopped, because the deck
 no longer uses it.
+
+## The circuit of commit 934c9a6
+
+Every bench was run again at the four crossings on commit 934c9a6, schematic, one run each
+(`make crossed` for each corner, with the four corners run side by side). Since the runs above,
+bias_ok waits for the core alone, the start-up senses R1, and pm_iv seeks each code's operating
+point from a 5 us supply ramp.
+
+| corner | bias_start (us) | bias_ok (us after enable) | margin to the first trim (us) | pm_iv (deg) | pm_cal (deg) | droop (%) |
+|---|---|---|---|---|---|---|
+| ss_cold_high | 0.95 | 2.39 | 1.75 | 71.6 | 61.4 | not finished |
+| ff_hot_low | no figure | 1.85 | -0.16 | 59.2 | 61.2 | 0.00112 |
+| ff_passives_wcs | 1.00 | 2.39 | 1.35 | 70.5 | 60.5 | 0 |
+| ss_passives_bcs | 0.87 | 1.81 | 1.34 | 60.7 | 60.5 | 0 |
+
+What failed: at ff_hot_low VDIVG still comes back from its boost to 0.02% 3.73 us after bias_ok,
+0.16 us after the first trim, in the enable instance and in both ramps, so the startup bench
+prints no bias_start there. Its cause and two builds of a faster leg, neither of which is in the
+design, are in vdivg-start.md. The case stays listed in `signoff/pending`
+(crossed-startup-vdivg). Every other figure meets its row.
+
+The top bench was run at ff_hot_low on the same commit (`signoff sim benches/crossed.toml top
+--corner ff_hot_low`, schematic) to see whether the late VDIVG moves a trim. It read linearity
+0.185 LSB, swing 2.048 Vpp and wake 22.79 us, and the code-0 level at the end of the wake segment
+was 0.17 LSB from its level after the first rotation pass, so the late 0.16 us shows in no row of
+the converter there.

@@ -106,3 +106,33 @@ second row's sample 3 had stopped without the bias's power-down pull-downs. A co
 with a nodeset of AVDD on every held gate failed in the same way, so the start for the held gates
 alone does not settle it. The row keeps its place in `signoff/pending` until the operating point
 of every sample converges. The ss_cold samples of the final circuit read 0.017 to 0.021 %.
+
+## Every trk high while RST_N is low
+
+The bench's start was still not the logic's: in reset the sequencer holds every trk high and
+every other output low, but the co-simulated sequencer drives every output low until its first
+evaluation, so the operating point saw the hold switches open. `benches/gen_seq_shell.py` now
+ORs each trk with RST_N low in the shell, so the top, spread and power-down decks start with the
+hold switches closed, as the logic leaves them. After reset the trk lines are the sequencer's
+own, which are high in OFF, and a 0.5 us copy at ff_hot showed every trk high without a step
+through the release at 0.3 us.
+
+Copies of the spread deck of commit 375e58d cut to 0.5 us, schematic, one at a time:
+
+| shell | corner | sample 1 | sample 2 | sample 3 |
+|---|---|---|---|---|
+| trk from the co-simulation alone | ff_hot | transient operating point stops, timestep too small (66 CPU s) | not run | not run |
+| trk high while RST_N is low | ff_hot | transient operating point (30 CPU s) | source stepping | source stepping |
+| trk high while RST_N is low | ss_cold | dynamic gmin stepping | dynamic gmin stepping | dynamic gmin stepping |
+
+Newton and gmin stepping still fail at ff_hot, so a sample may still reach its point only through
+the transient fallback.
+
+In run O, the whole check of commit 934c9a6 (README), every spread sample reached its operating
+point and printed cal_spread: ff_hot sample 1 through the transient fallback, samples 2 and 3 by
+source stepping, and the three ss_cold samples by dynamic gmin stepping. cal_spread read 0.0217,
+0.0206 and 0.0234 % at ff_hot and 0.0170, 0.0212 and 0.0176 % at ss_cold, against 0.06 %. The top
+decks reached theirs by dynamic gmin stepping at tt and ss_cold and by source stepping at ff_hot.
+signoff notes that the spread bench used the transient fallback, in which a node may float or be
+unsettled: sample 1's held gates sit on CALG through closed switches there, and its cal_spread
+lies between those of samples 2 and 3.

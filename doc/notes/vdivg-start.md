@@ -59,3 +59,31 @@ above its level after the first rotation pass.
 
 The boost now holds until bias_ok, and PRESET lasts 20 clocks, so the first trim comes 3.58 us
 after bias_ok. The ngate kick at the release recovers within 0.25 us, long before the first trim.
+
+## At ff, 3.0 V, 85 C
+
+At the crossed corner ff_hot_low (`benches/crossed.toml`) the startup bench of commit 375e58d
+printed no bias_start, because a line settled 3.74 us after bias_ok, 0.16 us after the first
+trim, in the enable instance and in both ramps. A copy of that run that wrote VDIVG out showed
+that VDIVG was the line: it came back from the boost's low of 0.19 V to 0.02% of 1.0468 V 3.73 us
+after bias_ok in all three instances.
+
+Cause: after the boost lets go, the replica pair alone lifts the 25 pF of divider gates, and at
+1.56 uA its gm sets the last part of the approach; at 85 C the gm is lowest. A smaller undershoot
+was not tried: the pair's current falls off steeply near the level, so the time is set mostly by
+the pair's gm and little by how far the boost pulled VDIVG.
+
+Two builds of a faster leg were run and neither is in the design:
+
+| build | startup at ff_hot_low | what it lost |
+|---|---|---|
+| leg at 3.125 uA (64 replica units), follower twice as wide | VDIVG within 0.02% of 1.0403 V 2.33 us after bias_ok, last line 1.24 us before the first trim; bias_start met at the three locked and four crossed corners | the droop deck at ff_hot and at ss_cold_high failed its operating point (transient fallback stopped with NaN at the core's pnpMPA), and pm_iv at ss_cold_high ran 1,740 CPU s in its ramped transient operating point without finishing it |
+| leg at 3.125 uA, follower width kept | stopped before it ended | VDIVG 35 to 45 mV lower over five corners (bias alone, `op`); in a whole check of this build, stopped once seen, pm_iv and the noise deck at tt found no operating point |
+
+The first build's other runs gave the same wake as before at tt (24.09 us) and cal_spread
+0.0209 to 0.0234 % over the three ff_hot samples. The operating points of these decks change
+from failure to success with small changes anywhere in the converter (ff-hot-operating-point.md),
+so a faster VDIVG waits until the decks find their points by a route that does not depend on
+them. Until then the case stays listed in `signoff/pending` (crossed-startup-vdivg). A later
+first trim would cost wake at every corner (one clock is 0.16 us), and the wake row has 0.9 us to
+spare before the array is extracted.
