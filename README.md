@@ -45,7 +45,8 @@ spread while every cell is refreshed well within 50 us.
 All figures come from the schematic (no layout is drawn yet). Run O is the whole `.ci/run` of
 commit 934c9a6 in a fresh clone with an empty HOME on 8 cores. Its verdict was SIGNOFF FAIL for
 one reason only: cal_spread was met at both corners while `signoff/pending` still listed it, and
-the next commit takes the row out. The planted fault was caught. Every unmet row is on
+the next commit takes the row out. The planted fault was caught. Run P, the same check of that
+commit (4ffd620), gave the same figures and ended SIGNOFF OPEN. Every unmet row is on
 `signoff/pending`.
 
 | row | limit | corners | figure | status | source | run |
@@ -144,21 +145,23 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 
 Each ngspice run uses one thread. The top and spread decks run at reltol 1e-4 with KLU and a
 20 ns print step, and the noise deck at reltol 1e-4, each chosen from runs with reltol halved
-(doc/notes/bench-tolerances.md). The times below are wall times read from the run folders of run
-J, in which eight or more runs shared the eight cores, so they are higher than each run's CPU time.
-The power-down bench prints the CPU time of its two decks itself.
+(doc/notes/bench-tolerances.md). The times below come from run P, the whole `.ci/run` of commit
+4ffd620 in a fresh clone with an empty HOME on 8 cores, which gave the same figures as run O and
+ended SIGNOFF OPEN. They are CPU seconds of each ngspice process, read from /proc every 3 s by a
+sampler run beside the check (not part of the project), with up to eight runs sharing the eight
+cores. The power-down bench prints the CPU time of its two decks itself.
 
-| bench | deck length | seconds at tt | budget (revision 2.1) |
+| bench | deck length | CPU seconds at tt | budget (revision 2.1) |
 |---|---|---|---|
-| top | 52.1 us transient | 1327 (ss_cold 1280, ff_hot 1385) | 800 |
-| spread (one sample) | 47 us transient | ss_cold 1146 to 1188, ff_hot 1269 and 1276 | 600 |
-| pdown (both decks, CPU) | converter 29.2 us, cells 1.5 us | 682 (294 + 388; ss_cold 686, ff_hot 689) | 450 |
-| noise | three .noise runs | 148 (ss_cold 304, ff_hot 98) | 120 |
-| pm_iv | six AC runs | 105 (ss_cold 155, ff_hot 138); run K at tt adds two transient operating points | 120 |
-| pm_cal | six AC runs | 72 (ss_cold 106, ff_hot 111) | 120 |
-| droop (ff_hot) | 60 us transient | 262 | 120 |
-| startup | one transient of four instances | 134 (ss_cold 132, ff_hot 128) | 150 |
+| top | 52.1 us transient | 894 (ss_cold 855, ff_hot 939) | 800 |
+| spread (one sample) | 47 us transient | ss_cold 775 to 828, ff_hot 835 to 890 | 600 |
+| pdown (both decks, as printed) | converter 29.2 us, cells 1.5 us | 412 (159 + 253; ss_cold 432, ff_hot 440) | 450 |
+| noise | three .noise runs | 88 (ss_cold 525, ff_hot 61) | 120 |
+| pm_iv | six AC runs | 113 (ss_cold 115, ff_hot 102) | 120 |
+| pm_cal | six AC runs | 52 (ss_cold 77, ff_hot 75) | 120 |
+| droop (ff_hot) | 60 us transient | 176 | 120 |
+| startup | one transient of four instances | 85 (ss_cold 90, ff_hot 80) | 150 |
 
-The whole `.ci/run` of run J took 40 minutes of wall time on 8 cores, with other runs sharing
-the machine.
-Every bench over its budget is listed under cpu-budget in `signoff/pending`.
+The whole `.ci/run` of run P took 28.5 minutes of wall time and 10,930 CPU seconds (181.3 minutes
+user and 0.9 minutes system time), 10,830 of them in ngspice. Every bench over its budget is
+listed under cpu-budget in `signoff/pending`.

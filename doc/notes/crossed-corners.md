@@ -83,7 +83,11 @@ What failed: at ff_hot_low VDIVG still comes back from its boost to 0.02% 3.73 u
 0.16 us after the first trim, in the enable instance and in both ramps, so the startup bench
 prints no bias_start there. Its cause and two builds of a faster leg, neither of which is in the
 design, are in vdivg-start.md. The case stays listed in `signoff/pending`
-(crossed-startup-vdivg). Every other figure meets its row.
+(crossed-startup-vdivg). The droop deck at ss_cold_high reached its operating point by dynamic
+gmin stepping but had not finished its 60 us transient when signoff stopped it after 30 minutes
+of wall time; it had used at least 1,090 CPU s, much of it at the lowest priority beside a whole
+check. Leakage, which droop measures, is least at -20 C, but the case has no figure and is listed
+as well (crossed-droop-cold). Every other figure meets its row.
 
 The top bench was run at ff_hot_low on the same commit (`signoff sim benches/crossed.toml top
 --corner ff_hot_low`, schematic) to see whether the late VDIVG moves a trim. It read linearity
