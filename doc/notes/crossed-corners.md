@@ -69,8 +69,8 @@ no longer uses it.
 
 Every bench was run again at the four crossings on commit 934c9a6, schematic, one run each
 (`make crossed` for each corner, with the four corners run side by side). Since the runs above,
-bias_ok waits for the core alone, the start-up senses R1, and pm_iv seeks each code's operating
-point from a 5 us supply ramp.
+bias_ok no longer waits for every line, the start-up senses R1, and pm_iv seeks each code's
+operating point from a 5 us supply ramp.
 
 | corner | bias_start (us) | bias_ok (us after enable) | margin to the first trim (us) | pm_iv (deg) | pm_cal (deg) | droop (%) |
 |---|---|---|---|---|---|---|

@@ -114,8 +114,8 @@ every other output low, but the co-simulated sequencer drives every output low u
 evaluation, so the operating point saw the hold switches open. `benches/gen_seq_shell.py` now
 ORs each trk with RST_N low in the shell, so the top, spread and power-down decks start with the
 hold switches closed, as the logic leaves them. After reset the trk lines are the sequencer's
-own, which are high in OFF, and a 0.5 us copy at ff_hot showed every trk high without a step
-through the release at 0.3 us.
+own, which are high in OFF, and in a 0.5 us copy at ff_hot trk0, trk5 and trk16, the three
+read, stayed at DVDD through the release at 0.3 us.
 
 Copies of the spread deck of commit 375e58d cut to 0.5 us, schematic, one at a time:
 
