@@ -163,5 +163,7 @@ cores. The power-down bench prints the CPU time of its two decks itself.
 | startup | one transient of four instances | 85 (ss_cold 90, ff_hot 80) | 150 |
 
 The whole `.ci/run` of run P took 28.5 minutes of wall time and 10,930 CPU seconds (181.3 minutes
-user and 0.9 minutes system time), 10,830 of them in ngspice. Every bench over its budget is
-listed under cpu-budget in `signoff/pending`.
+user and 0.9 minutes system time), 10,830 of them in ngspice. Run Q, the same check of commit
+d1f7b8a on the same machine with nothing else running, gave the same figures and verdict but
+took 36.7 minutes and 12,080 CPU seconds, so the whole check varies by about 10% from run to
+run. Every bench over its budget is listed under cpu-budget in `signoff/pending`.
