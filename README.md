@@ -164,6 +164,6 @@ cores. The power-down bench prints the CPU time of its two decks itself.
 
 The whole `.ci/run` of run P took 28.5 minutes of wall time and 10,930 CPU seconds (181.3 minutes
 user and 0.9 minutes system time), 10,830 of them in ngspice. Run Q, the same check of commit
-d1f7b8a on the same machine with nothing else running, gave the same figures and verdict but
-took 36.7 minutes and 12,080 CPU seconds, so the whole check varies by about 10% from run to
-run. Every bench over its budget is listed under cpu-budget in `signoff/pending`.
+d1f7b8a on the same machine with only the sampler beside it, gave the same figures and verdict but
+took 36.7 minutes and 12,080 CPU seconds, so the whole check varies by about 10% from run to run.
+Every bench over its budget is listed under cpu-budget in `signoff/pending`.
