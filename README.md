@@ -143,13 +143,12 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 
 ## CPU time
 
-Each ngspice run uses one thread. The top and spread decks run at reltol 1e-4 with KLU and a
-20 ns print step, and the noise deck at reltol 1e-4, each chosen from runs with reltol halved
-(doc/notes/bench-tolerances.md). The times below come from run P, the whole `.ci/run` of commit
-4ffd620 in a fresh clone with an empty HOME on 8 cores, which gave the same figures as run O and
-ended SIGNOFF OPEN. They are CPU seconds of each ngspice process, read from /proc every 3 s by a
-sampler run beside the check (not part of the project), with up to eight runs sharing the eight
-cores. The power-down bench prints the CPU time of its two decks itself.
+Each ngspice run uses one thread. The top and spread decks run at reltol 1e-4 with KLU and a 20 ns
+print step, and the noise deck at reltol 1e-4, each chosen from runs with reltol halved
+(doc/notes/bench-tolerances.md). The times below come from run P (see Results). They are CPU
+seconds of each ngspice process, read from /proc every 3 s by a sampler run beside the check (not
+part of the project), with up to eight runs sharing the eight cores. The power-down bench prints
+the CPU time of its two decks itself.
 
 | bench | deck length | CPU seconds at tt | budget (revision 2.1) |
 |---|---|---|---|

@@ -87,7 +87,8 @@ design, are in vdivg-start.md. The case stays listed in `signoff/pending`
 gmin stepping but had not finished its 60 us transient when signoff stopped it after 30 minutes
 of wall time; it had used at least 1,090 CPU s, much of it at the lowest priority beside a whole
 check. Leakage, which droop measures, is least at -20 C, but the case has no figure and is listed
-as well (crossed-droop-cold). Every other figure meets its row.
+as well (crossed-droop-cold). Why the cold deck is so slow was not looked into, and nothing was
+changed for it. Every other figure meets its row.
 
 The top bench was run at ff_hot_low on the same commit (`signoff sim benches/crossed.toml top
 --corner ff_hot_low`, schematic) to see whether the late VDIVG moves a trim. It read linearity

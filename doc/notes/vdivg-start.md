@@ -63,7 +63,7 @@ after bias_ok. The ngate kick at the release recovers within 0.25 us, long befor
 ## At ff, 3.0 V, 85 C
 
 At the crossed corner ff_hot_low (`benches/crossed.toml`) the startup bench of commit 375e58d
-printed no bias_start, because a line settled 3.74 us after bias_ok, 0.16 us after the first
+(schematic) printed no bias_start, because a line settled 3.74 us after bias_ok, 0.16 us after the first
 trim, in the enable instance and in both ramps. A copy of that run that wrote VDIVG out showed
 that VDIVG was the line: it came back from the boost's low of 0.19 V to 0.02% of 1.0468 V 3.73 us
 after bias_ok in all three instances.
@@ -73,7 +73,8 @@ Cause: after the boost lets go, the replica pair alone lifts the 25 pF of divide
 was not tried: the pair's current falls off steeply near the level, so the time is set mostly by
 the pair's gm and little by how far the boost pulled VDIVG.
 
-Two builds of a faster leg were run and neither is in the design:
+Two builds of a faster leg were run on the schematic, neither committed, and neither is in the
+design:
 
 | build | startup at ff_hot_low | what it lost |
 |---|---|---|
