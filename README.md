@@ -46,8 +46,8 @@ All figures come from the schematic (no layout is drawn yet). Run O is the whole
 commit 934c9a6 in a fresh clone with an empty HOME on 8 cores. Its verdict was SIGNOFF FAIL for
 one reason only: cal_spread was met at both corners while `signoff/pending` still listed it, and
 the next commit takes the row out. The planted fault was caught. Run P, the same check of that
-commit (4ffd620), gave the same figures and ended SIGNOFF OPEN. Every unmet row is on
-`signoff/pending`.
+commit (4ffd620), and runs Q and S of later commits gave the same figures and ended SIGNOFF OPEN.
+Every unmet row is on `signoff/pending`.
 
 | row | limit | corners | figure | status | source | run |
 |---|---|---|---|---|---|---|
@@ -145,24 +145,25 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 
 Each ngspice run uses one thread. The top and spread decks run at reltol 1e-4 with KLU and a 20 ns
 print step, and the noise deck at reltol 1e-4, each chosen from runs with reltol halved
-(doc/notes/bench-tolerances.md). The times below come from run P (see Results). They are CPU
-seconds of each ngspice process, read from /proc every 3 s by a sampler run beside the check (not
-part of the project), with up to eight runs sharing the eight cores. The power-down bench prints
-the CPU time of its two decks itself.
+(doc/notes/bench-tolerances.md). The times below come from run S, the whole `.ci/run` of commit
+92b5aa3 in a fresh clone with an empty HOME on 8 cores. They are CPU seconds of each ngspice
+process, read from /proc every 3 s by a sampler run beside the check (not part of the project),
+with up to eight runs sharing the eight cores. The power-down bench prints the CPU time of its two
+decks itself.
 
 | bench | deck length | CPU seconds at tt | budget (revision 2.1) |
 |---|---|---|---|
-| top | 52.1 us transient | 894 (ss_cold 855, ff_hot 939) | 800 |
-| spread (one sample) | 47 us transient | ss_cold 775 to 828, ff_hot 835 to 890 | 600 |
-| pdown (both decks, as printed) | converter 29.2 us, cells 1.5 us | 412 (159 + 253; ss_cold 432, ff_hot 440) | 450 |
-| noise | three .noise runs | 88 (ss_cold 525, ff_hot 61) | 120 |
-| pm_iv | six AC runs | 113 (ss_cold 115, ff_hot 102) | 120 |
-| pm_cal | six AC runs | 52 (ss_cold 77, ff_hot 75) | 120 |
-| droop (ff_hot) | 60 us transient | 176 | 120 |
-| startup | one transient of four instances | 85 (ss_cold 90, ff_hot 80) | 150 |
+| top | 52.1 us transient | 831 (ss_cold 807, ff_hot 855) | 800 |
+| spread (one sample) | 47 us transient | ss_cold 707 to 739, ff_hot 796 to 865 | 600 |
+| pdown (both decks, as printed) | converter 29.2 us, cells 1.5 us | 455 (170 + 285; ss_cold 453, ff_hot 465) | 450 |
+| noise | three .noise runs | 79 (ss_cold 541, ff_hot 57) | 120 |
+| pm_iv | six AC runs | 99 (ss_cold 107, ff_hot 85) | 120 |
+| pm_cal | six AC runs | 45 (ss_cold 67, ff_hot 74) | 120 |
+| droop (ff_hot) | 60 us transient | 160 | 120 |
+| startup | one transient of four instances | 92 (ss_cold 85, ff_hot 81) | 150 |
 
-The whole `.ci/run` of run P took 28.5 minutes of wall time and 10,930 CPU seconds (181.3 minutes
-user and 0.9 minutes system time), 10,830 of them in ngspice. Run Q, the same check of commit
-d1f7b8a on the same machine with only the sampler beside it, gave the same figures and verdict but
-took 36.7 minutes and 12,080 CPU seconds, so the whole check varies by about 10% from run to run.
-Every bench over its budget is listed under cpu-budget in `signoff/pending`.
+Run S took 29.4 minutes of wall time and 10,460 CPU seconds (173.4 minutes user and 0.9 minutes
+system time), 10,360 of them in ngspice. The same check took 10,930 CPU seconds in run P (commit
+4ffd620) and 12,080 in run Q (commit d1f7b8a) on the same machine, so the whole check varies by
+about 10% from run to run, and pdown read 412 to 440 CPU s in run P. Every bench over its budget
+is listed under cpu-budget in `signoff/pending`.
